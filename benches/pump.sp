@@ -1,0 +1,119 @@
+budboost pump core testbench
+.include spice/bb_phase.spice
+.include spice/bb_pump.spice
+
+* supplies
+Vvddh vddh_source 0 {vddh}
+Rvddh vddh_source vddh 1
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+
+* clock
+.param fclk=20e6
+.param period={1/fclk}
+.param tstart=50n
+Vclk clk_source 0 pulse(0 {vdd} {tstart} 1n 1n {period/2-1n} {period})
+Rclk clk_source clk 1k
+
+* pump core
+Xpump clk rail vddh vdd 0 bb_pump
+
+* reservoir and load
+* Hold 1 uA for the open-circuit rail, then step to 25 uA and 50 uA for the slope.
+XCR rail 0 sky130_fd_pr__cap_mim_m3_1 W=158 L=158 $ 50 pF, small so that the rail settles quickly
+.param tload25=5u
+.param tload50=7u
+.param tstop=9u
+Iload rail 0 pwl(0 1u {tload25} 1u {tload25+10n} 25u {tload50} 25u {tload50+10n} 50u)
+
+* start near the open-circuit levels
+* Precharge the rail below its open-circuit level, with 0.8 V a transfer device, and the pump nodes to
+* match the resting phases (A low, B high). Near zero load the rail creeps up for tens of microseconds,
+* and it can only come down again through the load, so it must never start above.
+.param rail_start={vddh+0.98*(2*vddh+vdd)-3.2}
+.ic v(rail)={rail_start} v(xpump.n1)={vddh-0.5} v(xpump.n2)={rail_start+1-vddh} v(xpump.n3)={rail_start+0.5-vddh}
+
+.tran 1n {tstop}
+.save v(rail) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.na) v(xpump.nb) i(vvdd) i(vvddh)
+.csparam period={period} tload25={tload25} tload50={tload50} tstop={tstop} vlogic={vdd}
+
+.control
+run
+
+* preset figures
+let pump_voc = -1
+let pump_rout_kohm = -1
+let i_vddh_ua = -1
+let i_vdd_ua = -1
+let nol_gap_ns = -1
+
+* average whole cycles before each load step
+let window = 8 * period
+let t0 = tload25 - window
+let tdrift = t0 - window
+let t1 = tload50 - window
+let t2 = tstop - window
+meas tran rail_open avg v(rail) from=$&t0 to=$&tload25
+meas tran rail_early avg v(rail) from=$&tdrift to=$&t0
+meas tran rail_25 avg v(rail) from=$&t1 to=$&tload50
+meas tran rail_50 avg v(rail) from=$&t2 to=$&tstop
+meas tran ivddh avg i(vvddh) from=$&t1 to=$&tload50
+meas tran ivdd avg i(vvdd) from=$&t1 to=$&tload50
+
+let pump_voc = rail_open
+let pump_voc_drift_mv_us = (rail_open - rail_early) / window * 1e-3
+let pump_rout_kohm = (rail_25 - rail_50) / 25u / 1k
+let pump_rail_25ua = rail_25
+let i_vddh_ua = -ivddh * 1e6
+let i_vdd_ua = -ivdd * 1e6
+
+* measure the non-overlap gap of the last cycle
+let vhalf = vlogic / 2
+let tlast = tstop - 2 * period
+meas tran gap_ab trig v(xpump.na) val=$&vhalf td=$&tlast fall=1 targ v(xpump.nb) val=$&vhalf td=$&tlast rise=1
+meas tran gap_ba trig v(xpump.nb) val=$&vhalf td=$&tlast fall=1 targ v(xpump.na) val=$&vhalf td=$&tlast rise=1
+let nol_gap_ns = gap_ab * 1e9
+if gap_ba < gap_ab
+  let nol_gap_ns = gap_ba * 1e9
+end
+
+* reverse stress of the middle transfer devices
+let stress_d2 = vecmax(abs(v(xpump.n1) - v(xpump.n2)))
+let stress_d3 = vecmax(abs(v(xpump.n2) - v(xpump.n3)))
+let d_gate_stress = stress_d2
+if stress_d3 > stress_d2
+  let d_gate_stress = stress_d3
+end
+
+* fail on a missing measure
+if pump_voc <= 0
+  echo "error: open-circuit rail not measured"
+  quit 1
+end
+if pump_rout_kohm <= 0
+  echo "error: output resistance not measured"
+  quit 1
+end
+if i_vddh_ua <= 0
+  echo "error: vddh current not measured"
+  quit 1
+end
+if i_vdd_ua <= 0
+  echo "error: vdd current not measured"
+  quit 1
+end
+if nol_gap_ns <= 0
+  echo "error: non-overlap gap not measured"
+  quit 1
+end
+
+echo "pump_voc = $&pump_voc"
+echo "pump_voc_drift_mv_us = $&pump_voc_drift_mv_us"
+echo "pump_rout_kohm = $&pump_rout_kohm"
+echo "pump_rail_25ua = $&pump_rail_25ua"
+echo "i_vddh_ua = $&i_vddh_ua"
+echo "i_vdd_ua = $&i_vdd_ua"
+echo "nol_gap_ns = $&nol_gap_ns"
+echo "d_gate_stress = $&d_gate_stress"
+.endc
+.end

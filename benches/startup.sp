@@ -1,0 +1,18 @@
+* budboost start-up from zero
+.include ../spice/budboost.spice
+.include supplies.sp
+
+* Enable at 200 ns, switch held off
+ven en_s 0 pwl(0 0 200n 0 201n {vdd})
+ren en_s en 1k
+vsw sw_s 0 0
+rsw sw_s sw 1k
+
+.tran 0.5n 8u 0 2n uic
+
+.control
+run
+let ptot = -(v(vddh_s)*i(vvddh) + v(vdd_s)*i(vvdd) + v(vref_s)*i(vvref))
+write run.raw
+.endc
+.end

@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Write benches/threshold.sp, the initial state of the rail at the comparator threshold."""
+
+import os
+
+TRIP = 4.95
+UNITS = 33
+TAP_UNIT = 8
+
+
+def main():
+    names = ["v(xdut.tap)" if k == TAP_UNIT else f"v(xdut.xdiv.n{k})" for k in range(1, UNITS)]
+    values = [(name, TRIP * k / UNITS) for k, name in enumerate(names, start=1)]
+    lines = [
+        "* budboost rail at the comparator threshold",
+        "* Written by benches/threshold.py",
+        "",
+        "* Set the rail, the divider ladder and the tap to the trip voltage and its fractions",
+        f".ic v(rail)={TRIP}",
+    ]
+    for start in range(0, len(values), 4):
+        lines.append(".ic " + " ".join(f"{name}={value:.4f}" for name, value in values[start:start + 4]))
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "threshold.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,50 @@
+* budboost top level
+.include ../build/bb_ctrl.spice
+
+.subckt budboost vddh vdd vss vref en sw rail load pgood
+
+* Blocks
+xosc en vref clk vdd vss bb_osc
+xctrl clk en below pump_clk pgood vdd vss bb_ctrl
+xpump pump_clk rail vddh vdd vss bb_pump
+xdiv rail tap vss bb_div
+xcmp tap vref below vdd vss bb_cmp
+xdrv sw en load rail vdd vss bb_drv
+
+* Reservoir, 9 x 25 pF of m3_1 with 9 x 25 pF of m3_2 stacked over it
+* The m3_2 layer has its bottom plate (metal4) on the rail and its top plate on vss.
+xres1 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 25 pF unit
+xres2 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres3 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres4 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres5 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres6 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres7 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres8 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres9 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres10 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65 $ 25 pF unit, stacked
+xres11 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres12 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres13 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres14 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres15 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres16 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres17 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres18 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+
+* Supply decoupling
+xdech1 vddh vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 2 x 25 pF holds the phase edges
+xdech2 vddh vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xdecl1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 25 pF for path B and the logic
+xdecl2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=79.0 L=79.0 $ 12.5 pF
+
+* Wire load estimates
+cw_rail rail vss 0.6p $ rail across the reservoir and to the driver
+cw_load load vss 0.1p
+cw_clk clk vss 10f
+cw_pump_clk pump_clk vss 20f
+cw_below below vss 5f
+cw_vref vref vss 50f
+cw_pgood pgood vss 5f
+
+.ends
