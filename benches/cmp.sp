@@ -36,12 +36,16 @@ meas tran t_in_f when v(rail)=$&rmid_up rise=1 td=250n
 meas tran t_out_f when v(below)=$&vmid fall=1 td=250n
 meas tran t_in_r when v(rail)=$&rmid_down fall=1 td=850n
 meas tran t_out_r when v(below)=$&vmid rise=1 td=850n
-if t_out_f < 0
-  echo "error: below does not fall"
+if t_in_f < 0 | t_in_r < 0
+  echo "error: rail steps not found"
   quit 1
 end
-if t_out_r < 0
-  echo "error: below does not rise"
+if t_out_f < t_in_f
+  echo "error: below does not fall after the step"
+  quit 1
+end
+if t_out_r < t_in_r
+  echo "error: below does not rise after the step"
   quit 1
 end
 

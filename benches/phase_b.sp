@@ -28,7 +28,7 @@ cw_cx out 0 47f $ wire-load estimate, bottom plate of the extra load
 cw_phase out 0 100f $ wire-load estimate, phase net
 
 .tran 0.1n {tstart+6*period}
-.save v(in) v(out) v(top) i(vvdd) i(vvddh) i(vtop)
+.save v(in) v(out) i(vvdd) i(vvddh) i(vtop)
 .csparam period={period} tstart={tstart} vlogic={vdd}
 
 .control

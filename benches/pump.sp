@@ -20,16 +20,16 @@ Xpump clk rail vddh vdd 0 bb_pump
 
 * reservoir and load
 * Hold 1 uA for the open-circuit rail, then step to 25 uA and 50 uA for the slope.
-XCR rail 0 sky130_fd_pr__cap_mim_m3_1 W=158 L=158 $ 50 pF, small so that the rail settles quickly
-.param tload25=5u
-.param tload50=7u
-.param tstop=9u
+XCR rail 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ 20 pF, small so that the rail settles quickly
+.param tload25=2.5u
+.param tload50=4.5u
+.param tstop=6u
 Iload rail 0 pwl(0 1u {tload25} 1u {tload25+10n} 25u {tload50} 25u {tload50+10n} 50u)
 
 * start near the open-circuit levels
-* Precharge the rail below its open-circuit level, with 0.8 V a transfer device, and the pump nodes to
-* match the resting phases (A low, B high). Near zero load the rail creeps up for tens of microseconds,
-* and it can only come down again through the load, so it must never start above.
+* Precharge the rail below its open-circuit level (0.8 V across each transfer device) and the pump nodes
+* to match the resting phases, A low and B high. Near zero load the rail creeps up for tens of
+* microseconds and can only come down through the load, so it must never start above its final level.
 .param rail_start={vddh+0.98*(2*vddh+vdd)-3.2}
 .ic v(rail)={rail_start} v(xpump.n1)={vddh-0.5} v(xpump.n2)={rail_start+1-vddh} v(xpump.n3)={rail_start+0.5-vddh}
 

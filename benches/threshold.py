@@ -20,6 +20,11 @@ def main():
     ]
     for start in range(0, len(values), 4):
         lines.append(".ic " + " ".join(f"{name}={value:.4f}" for name, value in values[start:start + 4]))
+    lines += [
+        "",
+        "* Set the pump nodes near their stopped state, before phase B rises with the supplies",
+        ".ic v(xdut.xpump.n1)={vddh-0.35} v(xdut.xpump.n2)={vddh-0.85} v(xdut.xpump.n3)={vddh+0.6}",
+    ]
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "threshold.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -11,3 +11,6 @@
 .ic v(xdut.xdiv.n21)=3.1500 v(xdut.xdiv.n22)=3.3000 v(xdut.xdiv.n23)=3.4500 v(xdut.xdiv.n24)=3.6000
 .ic v(xdut.xdiv.n25)=3.7500 v(xdut.xdiv.n26)=3.9000 v(xdut.xdiv.n27)=4.0500 v(xdut.xdiv.n28)=4.2000
 .ic v(xdut.xdiv.n29)=4.3500 v(xdut.xdiv.n30)=4.5000 v(xdut.xdiv.n31)=4.6500 v(xdut.xdiv.n32)=4.8000
+
+* Set the pump nodes near their stopped state, before phase B rises with the supplies
+.ic v(xdut.xpump.n1)={vddh-0.35} v(xdut.xpump.n2)={vddh-0.85} v(xdut.xpump.n3)={vddh+0.6}

@@ -1,8 +1,8 @@
-Rail comparator
+* Rail comparator
 .subckt bb_cmp inp vref below vdd vss
 
 * Bias from vref
-XRB1 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=70 $ two segments, about 130 kohm for 3.7 uA at tt
+XRB1 vref rb1 vss sky130_fd_pr__res_high_po w=0.35 l=70 $ two segments, about 140 kohm for 3.7 uA at tt
 XRB2 rb1 nbias vss sky130_fd_pr__res_high_po w=0.35 l=70
 XMB nbias nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the tail and sink mirrors
 

@@ -1,4 +1,4 @@
-Rail divider
+* Rail divider
 .subckt bb_div rail tap vss
 
 * Lower leg, 8 units
@@ -43,9 +43,10 @@ XCTOP tap rail sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 250 fF
 XCBOT tap vss sky130_fd_pr__cap_mim_m3_1 W=18.9 L=18.9 $ 726 fF, 25/8 of XCTOP less the tap load of about 55 fF
 
 * Compensate the inner nodes from the rail
-* Each node carries about 29.4 fF of poly to substrate, which without these caps drags the tap
-* 37% under its step for about 300 ns. Node k gets 29.4 fF * k / (33 - k), so that it divides
-* like the ladder. Nodes 1 to 3 would need under 4 fF and are left out.
+* Each inner node carries about 29.4 fF of poly to substrate. Without these caps the ladder draws
+* that charge through the tap, which falls back to 63% of a rail step for about 300 ns.
+* Node k gets 29.4 fF * k / (33 - k) from the rail, so that it divides like the ladder.
+* Nodes 1 to 3 would need under 4 fF and are left out.
 XC4 n4 rail sky130_fd_pr__cap_mim_m3_1 W=1.27 L=1.27 $ 4.1 fF
 XC5 n5 rail sky130_fd_pr__cap_mim_m3_1 W=1.47 L=1.47 $ 5.2 fF
 XC6 n6 rail sky130_fd_pr__cap_mim_m3_1 W=1.66 L=1.66 $ 6.5 fF

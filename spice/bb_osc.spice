@@ -1,8 +1,8 @@
-Starved ring oscillator
+* Starved ring oscillator
 .subckt bb_osc en vref clk vdd vss
 
 * Set the starving current from vref
-XR1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=89 $ three segments in series, about 250 kohm set 20 MHz at tt
+XR1 vref r1 vss sky130_fd_pr__res_high_po w=0.35 l=89 $ three segments, about 270 kohm, set 20 MHz at tt
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=89
 XR3 r2 nbias vss sky130_fd_pr__res_high_po w=0.35 l=89
 XMB1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt keeps vgs low, so the current varies less

@@ -12,6 +12,7 @@ XMLP1 lsb ls vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29
 XMLP2 ls lsb vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak so the pull-downs can flip the latch
 
 * tapered buffer on vddh
+* Four inversions after the latch keep out in phase with in.
 XMB1P b1 ls vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMB1N b1 ls vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB2P b2 b1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -7,7 +7,9 @@ XMC1N ck1 clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XMC2P ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2N ck2 ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* non-overlap latch, phase A high while clk is high
+* non-overlap latch
+* Phase A is high while clk is high. Phase B rests high while the clock is stopped, so C2 then holds its
+* bottom plate at vdd.
 XMNAP1 nora_mid ck1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNAP2 nora nb_delay nora_mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNAN1 nora ck1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,8 +54,8 @@ XMDB4P nb_delay db3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0
 XMDB4N nb_delay db3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * phase paths
-XPA na phase_a vddh vddh vdd vss bb_phase wpl=120 nfpl=6 wnl=40 nfnl=2 $ drives C1 and C3 from vddh
-XPB nb phase_b vddh vdd vdd vss bb_phase wpl=250 nfpl=10 wnl=40 nfnl=2 $ pull-up from vdd with 0.45 V of overdrive at ss_cold
+XPA na phase_a vddh vddh vdd vss bb_phase wpl=120 nfpl=6 wnl=40 nfnl=2 $ 120 um pull-up for C1 and C3 together
+XPB nb phase_b vddh vdd vdd vss bb_phase wpl=250 nfpl=10 wnl=40 nfnl=2 $ 250 um pull-up, since it has only vdd of gate drive
 
 * flying capacitors
 XC1 n1 phase_a sky130_fd_pr__cap_mim_m3_1 W=109.5 L=109.5 $ 24 pF
@@ -61,10 +63,10 @@ XC2 n2 phase_b sky130_fd_pr__cap_mim_m3_1 W=109.5 L=109.5 $ 24 pF
 XC3 n3 phase_a sky130_fd_pr__cap_mim_m3_1 W=109.5 L=109.5 $ 24 pF
 
 * transfer devices, each in its own deep n-well
-XD1 vddh vddh n1 vddh sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ 0.8 V drop at ss_cold start-up current
-XD2 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ 0.8 V drop at ss_cold start-up current
-XD3 n2 n2 n3 n2 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ 0.8 V drop at ss_cold start-up current
-XD4 n3 n3 rail n3 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ 0.8 V drop at ss_cold start-up current
+XD1 vddh vddh n1 vddh sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ about 0.8 V at 2 mA, ss_cold
+XD2 n1 n1 n2 n1 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ about 0.8 V at 2 mA, ss_cold
+XD3 n2 n2 n3 n2 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ about 0.8 V at 2 mA, ss_cold
+XD4 n3 n3 rail n3 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=10 ad=58 as=58 pd=205.8 ps=245.8 $ about 0.8 V at 2 mA, ss_cold
 XDN1 vss vddh sky130_fd_pr__model__parasitic__diode_ps2dn area=830 perim=116 $ 32 x 26 um well around ten 20 um fingers
 XDN2 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=830 perim=116 $ 32 x 26 um well around ten 20 um fingers
 XDN3 vss n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=830 perim=116 $ 32 x 26 um well around ten 20 um fingers
