@@ -1,0 +1,81 @@
+# budboost
+
+budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. A 5 V driver switches the rail onto the gate of a high-side load switch at up to 10 kHz.
+
+```
+ VREF ──┬──────────────┬────────────────────────────┐
+        │              │                            │
+   ┌────┴────┐   clk ┌─┴─────────┐ pump_clk ┌───────┴──────────────────────┐
+EN─┤ bb_osc  ├──────►│ bb_ctrl   ├─────────►│ bb_pump                      │
+   │ starved │       │ sample,   │          │ non-overlap ─► bb_phase A ─► C1, C3
+   │ ring    │       │ clock gate├──► PGOOD │             └► bb_phase B ─► C2
+   └─────────┘       └─────▲─────┘          │ D1..D4, VDDH ─► RAIL         │
+                      below│                └──────────────┬───────────────┘
+                     ┌─────┴─────┐   tap   ┌────────┐      │ RAIL ── reservoir
+                     │ bb_cmp    │◄────────┤ bb_div ├──────┤
+                     └───────────┘         └────────┘      │
+                                                     ┌─────┴────┐
+                                               SW ──►│ bb_drv   ├──► LOAD
+                                                     └──────────┘
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/budboost.toml`, run on this tree with the schematic netlists of every block (the pump core is not drawn yet) and the controller's kit cells extracted from the kit's layout. The corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, res and cap high) and ff_hot (1.98 V, 3.6 V, 105 C, res and cap low).
+
+| Parameter | Bench | Min | Typ (tt) | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Settled rail after start-up | startup | 4.957 (ss_cold) | 4.969 | 5.018 (ff_hot) | 4.75 to 5.25 | V |
+| Enable to rail above 4.75 V | startup | 1.54 (ff_hot) | 2.17 | 3.36 (ss_cold) | at most 6 | us |
+| Mean rail over whole skip periods | regulate | 4.968 (ss_cold) | 4.979 | 4.991 (ff_hot) | 4.75 to 5.25 | V |
+| Ripple, peak to peak | regulate | 0.063 (ss_cold) | 0.083 | 0.117 (ff_hot) | at most 0.25 | V |
+| Rail trip, one sigma of 30 mismatch samples | offset | 14.0 (ff_hot) | 14.2 | 14.5 (ss_cold) | at most 83.3 | mV |
+| Recovery after switch-on, to 3% | switchon | 0 (ff_hot) | 0.12 | 0.12 (tt) | at most 5 | us |
+| Load rise, 10 to 90% | switchon | 67.9 (ss_cold) | 75.3 | 75.7 (ff_hot) | at most 200 | ns |
+| Regulation power, switch on | regulate | | 0.351 | | at most 1.1 | mW |
+| Energy of one on-off cycle | switchon | | 0.94 | | | nJ |
+| Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
+| Largest drain-to-source voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 10.5 | V |
+
+From the same run, the goals give a highest mean rail plus three sigma of 5.035 V, a lowest mean rail less three sigma of 4.925 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.360 mW. The stretch ripple of 100 mV is missed at ff_hot (116.5 mV). The model, the logic bench and the controller's flow are not built yet, and their rows stand in `signoff/pending`.
+
+## Status
+
+| Block | Schematic | Block bench | Whole-circuit simulation | Layout | Extraction |
+|---|---|---|---|---|---|
+| bb_osc | done | `osc` | done | not needed | not needed |
+| bb_pump, bb_phase | done | `pump`, `phase_b` | done | not drawn | not run |
+| bb_div | done | `div`, `offset` | done | not needed | not needed |
+| bb_cmp | done | `cmp`, `offset` | done | not needed | not needed |
+| bb_drv | done | `drv` | done | not needed | not needed |
+| bb_ctrl | RTL, synthesised | `dv/tb_ctrl_reset.sv` | done, as kit cells | flow not built | kit cells extracted |
+
+## Use
+
+You need the `signoff` command on the PATH, since it is the project's sign-off, together with ngspice, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+Run the whole circuit at tt, from zero to a settled rail, and print the rail figures:
+
+```
+make tt
+```
+
+Run the tests (measurement scripts, the cell port mapper and the controller reset test in Icarus):
+
+```
+make test
+```
+
+`make signoff` runs every configuration in `signoff/`, and `.ci/run` does everything from a clean clone.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One block a file, and the top `budboost.spice` |
+| `benches/` | ngspice decks of the blocks and the whole circuit |
+| `rtl/`, `dv/` | Controller RTL, its Yosys script and its reset test |
+| `tools/` | Measurement and build scripts |
+| `tests/` | Tests, their `cases/` and the planted `faults/` |
+| `signoff/` | Sign-off configuration, the locked limits and `pending` |
+| `doc/` | Design review and design notes |
