@@ -57,3 +57,5 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - minor
      - The budget holds 15 mV for the vref drop and 50 mV for three sigma, the divider units are 1.41 um wide, and vref carries at most 30 uA.
      - ``offset`` with 30 samples at three corners; goals ``rail_mean_high_3sigma`` and ``rail_mean_low_3sigma``; ``i_vref_max`` of ``regulate``.
+
+The start-up crossing of R6 was run once outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V, schematic netlists). It gave ``t_rail`` of 3.33 us, inside the 5 us that the review asked for, and a settled rail of 4.978 V. The ``osc`` bench at the same crossing gave 14.49 MHz, the slowest ring of the runs made.
