@@ -33,6 +33,11 @@ Driver latch nodes kicking below ground
 
 The first cut of ``bb_drv`` let the two input transistors of its level shifter overlap badly, and the latch nodes kicked 0.4 to 0.7 V below vss. The pull-up then saw 5.62 V from gate to source with a 5.0 V rail. A cross-coupled NAND pair with long nMOS stacks now turns each input transistor off about 0.7 ns after the other turns on. The ``drv`` bench gives at most 5.46 V with the rail at 5.4 V.
 
+Comparator too slow at 5 mV of overdrive
+----------------------------------------
+
+The first sizing of the comparator's second stage put a larger pMOS gate on the first-stage output, and the delay at 5 mV of overdrive did not come under 20 ns. The second-stage pMOS is now a quarter of a mirror device (W 0.6 um, L 2 um) with a sink sized to balance it, and the ``cmp`` bench gives at most 18.9 ns over the three corners and two crossings. The margin is thin and is kept in view when the corners are closed.
+
 Cell file titles read as devices
 --------------------------------
 
