@@ -1,4 +1,5 @@
 budboost phase path B testbench
+.include ../spice/bb_phase.spice
 
 * supplies
 Vvddh vddh_source 0 {vddh}
@@ -14,7 +15,7 @@ Vclk clk_source 0 pulse(0 {vdd} {tstart} 1n 1n {period/2-1n} {period})
 Rclk clk_source in 1k
 
 * path B cell
-Xphase in out vddh vdd vdd 0 bb_phase wpl=250 nfpl=10 wnl=40 nfnl=2
+Xphase in out vddh vdd vdd 0 bb_phase wpl=250 nfpl=10 wnl=400 nfnl=16 wslew=4
 
 * flying capacitor C2 and extra load
 * Add a 6 pF MIM beside C2 and hold both top plates at 0 V, so that about 54 pC at ss_cold passes the

@@ -1,6 +1,4 @@
 budboost pump core testbench
-.include spice/bb_phase.spice
-.include spice/bb_pump.spice
 
 * supplies
 Vvddh vddh_source 0 {vddh}
@@ -8,15 +6,20 @@ Rvddh vddh_source vddh 1
 Vvdd vdd_source 0 {vdd}
 Rvdd vdd_source vdd 1
 
-* clock
+* non-overlapping phase inputs
+* Drive the core's inputs as bb_nol does at tt, B resting high, both low for a 4 ns gap at each edge.
 .param fclk=20e6
 .param period={1/fclk}
 .param tstart=50n
-Vclk clk_source 0 pulse(0 {vdd} {tstart} 1n 1n {period/2-1n} {period})
-Rclk clk_source clk 1k
+.param gap=4n
+.param edge=0.5n
+Vna na_source 0 pulse(0 {vdd} {tstart+gap} {edge} {edge} {period/2-gap-edge} {period})
+Rna na_source na 1k
+Vnb nb_source 0 pulse({vdd} 0 {tstart} {edge} {edge} {period/2+gap-edge} {period})
+Rnb nb_source nb 1k
 
 * pump core
-Xpump clk rail vddh vdd 0 bb_pump
+Xpump na nb rail vddh vdd 0 bb_pump
 
 * reservoir and load
 * Hold 1 uA for the open-circuit rail, then step to 25 uA and 50 uA for the slope.
@@ -33,19 +36,19 @@ Iload rail 0 pwl(0 1u {tload25} 1u {tload25+10n} 25u {tload50} 25u {tload50+10n}
 .param rail_start={vddh+0.98*(2*vddh+vdd)-3.2}
 .ic v(rail)={rail_start} v(xpump.n1)={vddh-0.5} v(xpump.n2)={rail_start+1-vddh} v(xpump.n3)={rail_start+0.5-vddh}
 
-.tran 1n {tstop}
-.save v(rail) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(xpump.na) v(xpump.nb) i(vvdd) i(vvddh)
-.csparam period={period} tload25={tload25} tload50={tload50} tstop={tstop} vlogic={vdd}
+.tran 0.1n {tstop}
+.save v(rail) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(na) v(nb) v(xpump.phase_a) v(xpump.phase_b) v(vdd) v(vddh) i(vvdd) i(vvddh)
+.csparam period={period} tstart={tstart} tload25={tload25} tload50={tload50} tstop={tstop}
 
 .control
 run
+write run.raw
 
 * preset figures
 let pump_voc = -1
 let pump_rout_kohm = -1
 let i_vddh_ua = -1
 let i_vdd_ua = -1
-let nol_gap_ns = -1
 
 * average whole cycles before each load step
 let window = 8 * period
@@ -66,16 +69,6 @@ let pump_rout_kohm = (rail_25 - rail_50) / 25u / 1k
 let pump_rail_25ua = rail_25
 let i_vddh_ua = -ivddh * 1e6
 let i_vdd_ua = -ivdd * 1e6
-
-* measure the non-overlap gap of the last cycle
-let vhalf = vlogic / 2
-let tlast = tstop - 2 * period
-meas tran gap_ab trig v(xpump.na) val=$&vhalf td=$&tlast fall=1 targ v(xpump.nb) val=$&vhalf td=$&tlast rise=1
-meas tran gap_ba trig v(xpump.nb) val=$&vhalf td=$&tlast fall=1 targ v(xpump.na) val=$&vhalf td=$&tlast rise=1
-let nol_gap_ns = gap_ab * 1e9
-if gap_ba < gap_ab
-  let nol_gap_ns = gap_ba * 1e9
-end
 
 * reverse stress of the middle transfer devices
 let stress_d2 = vecmax(abs(v(xpump.n1) - v(xpump.n2)))
@@ -102,10 +95,6 @@ if i_vdd_ua <= 0
   echo "error: vdd current not measured"
   quit 1
 end
-if nol_gap_ns <= 0
-  echo "error: non-overlap gap not measured"
-  quit 1
-end
 
 echo "pump_voc = $&pump_voc"
 echo "pump_voc_drift_mv_us = $&pump_voc_drift_mv_us"
@@ -113,7 +102,6 @@ echo "pump_rout_kohm = $&pump_rout_kohm"
 echo "pump_rail_25ua = $&pump_rail_25ua"
 echo "i_vddh_ua = $&i_vddh_ua"
 echo "i_vdd_ua = $&i_vdd_ua"
-echo "nol_gap_ns = $&nol_gap_ns"
 echo "d_gate_stress = $&d_gate_stress"
 .endc
 .end

@@ -21,8 +21,8 @@ XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.4 nf=1 ad=0.696 as=0.696 p
 XM4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * Second stage
-XM5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a quarter of the mirror, small gate on o1 for speed
-XM6 o2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3/8 unit, equal to XM5 with the first stage balanced
+XM5 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ L=1 halves the gate on o1, which must slew about 0.8 V at ff, 105 C, res high and VDD 1.98 V
+XM6 o2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/4 unit, equal to the shorter XM5 with the first stage balanced
 
 * Output inverters
 XP7 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

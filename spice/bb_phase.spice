@@ -1,5 +1,5 @@
 * budboost pump phase driver
-.subckt bb_phase in out vddh vlast vdd vss wpl=80 nfpl=4 wnl=40 nfnl=2
+.subckt bb_phase in out vddh vlast vdd vss wpl=80 nfpl=4 wnl=40 nfnl=2 wslew=4
 
 * input inverter
 XMIP inb in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,12 +17,20 @@ XMB1P b1 ls vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=3 nf=1 ad=0.87 as=0.8
 XMB1N b1 ls vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMB2P b2 b1 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB2N b2 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB3P b3 b2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16
-XMB3N b3 b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
+
+* split predriver, pull-up gate
+XMB3P b3p b2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16 $ turns the pull-up off first
+XMB3N b3p b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
+
+* split predriver, pull-down gate
+* Turn the pull-down on slowly, because a fast phase fall drives tens of mA through the next transfer
+* device, out of the other phase's bottom plate, and pulls that phase below ground.
+XMB3S b3n b2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wslew} nf=1 ad={0.29*wslew} as={0.29*wslew} pd={2*wslew+0.58} ps={2*wslew+0.58} $ sets the phase fall time
+XMB3F b3n b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ turns the pull-down off first
 
 * last stage, pull-up from vlast
 * Tie the pull-up body to vlast, because a body at vddh would raise its threshold where it has least overdrive.
-XMB4P out b3 vlast vlast sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wpl} nf={nfpl} ad={0.29*wpl} as={0.29*wpl} pd={wpl+0.58*nfpl} ps={wpl+2*wpl/nfpl+0.58*nfpl}
-XMB4N out b3 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wnl} nf={nfnl} ad={0.29*wnl} as={0.29*wnl} pd={wnl+0.58*nfnl} ps={wnl+2*wnl/nfnl+0.58*nfnl}
+XMB4P out b3p vlast vlast sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W={wpl} nf={nfpl} ad={0.29*wpl} as={0.29*wpl} pd={wpl+0.58*nfpl} ps={wpl+2*wpl/nfpl+0.58*nfpl}
+XMB4N out b3n vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={wnl} nf={nfnl} ad={0.29*wnl} as={0.29*wnl} pd={wnl+0.58*nfnl} ps={wnl+2*wnl/nfnl+0.58*nfnl}
 
 .ends bb_phase

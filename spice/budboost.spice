@@ -6,7 +6,8 @@
 * Blocks
 xosc en vref clk vdd vss bb_osc
 xctrl clk en below pump_clk pgood vdd vss bb_ctrl
-xpump pump_clk rail vddh vdd vss bb_pump
+xnol pump_clk na nb vdd vss bb_nol
+xpump na nb rail vddh vdd vss bb_pump
 xdiv rail tap vss bb_div
 xcmp tap vref below vdd vss bb_cmp
 xdrv sw en load rail vdd vss bb_drv
