@@ -11,7 +11,7 @@ iload load 0 20u
 .include threshold.sp
 .ic v(load)=4.95
 
-.tran 0.5n 6u 0 2n uic
+.tran 0.5n 6u 0 0.5n uic
 
 .control
 run

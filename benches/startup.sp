@@ -8,7 +8,7 @@ ren en_s en 1k
 vsw sw_s 0 0
 rsw sw_s sw 1k
 
-.tran 0.5n 8u 0 2n uic
+.tran 0.5n 8u 0 0.5n uic
 
 .control
 run

@@ -12,7 +12,7 @@ rsw sw_s sw 1k
 iload load 0 pwl(0 0 1u 0 1.001u 20u 7.5u 20u 7.501u 0)
 .include threshold.sp
 
-.tran 0.5n 8u 0 2n uic
+.tran 0.5n 8u 0 0.5n uic
 
 .control
 run

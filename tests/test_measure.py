@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -25,12 +27,76 @@ def sawtooth(time, start, period, low, high, burst):
     return rail, below
 
 
+VDDH = 3.3
+RELEASE = 0.3e-6
+
+
+FLOP_DELAY = 1e-9
+
+
+def controller(vectors, release=RELEASE):
+    """Add the controller's flops and gated clock as the RTL makes them, each 1 ns after its clock edge.
+
+    The release flops rise at the rising edges at `release` less one period and at `release`, the sample
+    takes below at each falling edge, pgood sets on the first trip, and the gated clock passes a rising
+    edge while the sample and the release are both high.
+    """
+    time, below = vectors["time"], vectors["v(xdut.below)"] > LOGIC / 2
+    rises = np.arange(0.0, time[-1], CLOCK_PERIOD)
+    falls = rises + CLOCK_PERIOD / 2
+    meta = np.where(time >= release - CLOCK_PERIOD + FLOP_DELAY, LOGIC, 0.0)
+    sync = np.where(time >= release + FLOP_DELAY, LOGIC, 0.0)
+
+    def held(edges, values):
+        index = np.searchsorted(edges + FLOP_DELAY, time, side="right") - 1
+        return np.where(index >= 0, values[np.clip(index, 0, None)], 0.0)
+
+    before = falls - FLOP_DELAY / 2
+    sampled = np.interp(before, time, below.astype(float)) > 0.5
+    sample = held(falls, np.where(sampled, LOGIC, 0.0))
+    tripped = np.maximum.accumulate((np.interp(before, time, sync) > LOGIC / 2) & ~sampled)
+    pgood = held(falls, np.where(tripped, LOGIC, 0.0))
+    enabled = (np.interp(rises - FLOP_DELAY / 2, time, sample) > LOGIC / 2) & (rises > release)
+    gate = held(rises - FLOP_DELAY, np.where(enabled, 1.0, 0.0))
+    clock = np.interp(time - FLOP_DELAY / 2, time, vectors["v(xdut.clk)"])
+    vectors.update({"v(xdut.xctrl.release_meta)": meta, "v(xdut.xctrl.release_sync)": sync,
+                    "v(xdut.xctrl.below_sample)": sample, "v(pgood)": pgood, "v(xdut.pump_clk)": clock * gate})
+    return vectors
+
+
+def supply(time):
+    """VDD ramping up in 100 ns."""
+    return LOGIC * np.clip(time / 100e-9, 0.0, 1.0)
+
+
+def phases(time, residue=0.0, undershoot_a=0.0, undershoot_b=0.0):
+    """Phase A high in the first half of each clock period, phase B high in the second, with 5 ns gaps.
+
+    Phase A falls to `residue` V and reaches ground only 5 ns after B starts to rise. Each phase dips to its
+    undershoot for 1 ns in one cycle, and B bumps to 60% of VDD for 2 ns after every fall, which is no rise.
+    """
+    cycle = time % CLOCK_PERIOD
+    gap = 5e-9
+    half = CLOCK_PERIOD / 2
+    phase_a = np.where(cycle < half - gap, VDDH, 0.0)
+    phase_a = np.where((cycle >= half - gap) & (cycle < half + gap), residue, phase_a)
+    phase_b = np.where((cycle >= half) & (cycle < CLOCK_PERIOD - gap), LOGIC, 0.0)
+    phase_b = np.where((cycle >= 2e-9) & (cycle < 4e-9), 0.6 * LOGIC, phase_b)
+    dip = (time > 1.0e-6) & (time < 1.001e-6)
+    phase_a = np.where(dip, undershoot_a, phase_a)
+    phase_b = np.where(dip, undershoot_b, phase_b)
+    return phase_a, phase_b
+
+
 def startup_vectors(trip_at=3.2e-6, settle=5.0):
     time, clock = base(8e-6)
     en = np.where(time >= 0.2e-6, LOGIC, 0.0)
     rail = np.clip((time - 0.2e-6) / 3e-6, 0.0, 1.0) * settle
     below = np.where((time >= 0.2e-6) & (time < trip_at), LOGIC, 0.0)
-    return {"time": time, "v(rail)": rail, "v(en)": en, "v(xdut.below)": below, "v(xdut.clk)": clock}
+    phase_a, phase_b = phases(time)
+    return controller({"time": time, "v(rail)": rail, "v(en)": en, "v(xdut.below)": below, "v(xdut.clk)": clock,
+                       "v(xdut.xpump.phase_a)": phase_a, "v(xdut.xpump.phase_b)": phase_b,
+                       "v(vdd)": supply(time), "v(vddh)": np.full_like(time, VDDH)})
 
 
 def test_startup_plateau():
@@ -47,7 +113,7 @@ def test_startup_sawtooth_average():
     late = time >= 3.2e-6
     vectors["v(rail)"] = np.where(late, rail, vectors["v(rail)"])
     vectors["v(xdut.below)"] = np.where(late, below, vectors["v(xdut.below)"])
-    figures = measure.measure("startup", vectors)
+    figures = measure.measure("startup", controller(vectors))
     print(figures)
     # 6 to 8 us is exactly one period, whose two linear segments both average 5.0 V
     assert figures["rail_settled"] == pytest.approx(5.0, abs=1e-3)
@@ -72,8 +138,8 @@ def regulate_vectors(offset):
     rail = np.where(early, 4.0, rail)
     below = np.where(early, LOGIC, below)
     power = np.where(below > 0, 3e-3, 1e-3)
-    return {"time": time, "v(rail)": rail, "v(en)": en, "v(xdut.below)": below,
-            "v(xdut.clk)": clock, "ptot": power}
+    return controller({"time": time, "v(rail)": rail, "v(en)": en, "v(xdut.below)": below,
+                       "v(xdut.clk)": clock, "ptot": power, "v(vdd)": supply(time)})
 
 
 @pytest.mark.parametrize("offset", [0.3e-6, 1.1e-6])
@@ -90,7 +156,7 @@ def test_regulate_one_burst_fails():
     vectors = regulate_vectors(0.3e-6)
     vectors["v(xdut.below)"] = np.where(vectors["time"] > 1e-6, 0.0, vectors["v(xdut.below)"])
     with pytest.raises(measure.MeasureError, match="trips"):
-        measure.measure("regulate", vectors)
+        measure.measure("regulate", controller(vectors))
 
 
 def test_regulate_missing_vector_fails():
@@ -107,15 +173,14 @@ def switchon_vectors(step, phase):
     sw = np.where((time >= 1e-6) & (time < 7.5e-6), LOGIC, 0.0)
     rail = np.full_like(time, 5.0)
     below = np.zeros_like(time)
-    pump = np.zeros_like(time)
 
     # First burst 4.95 to 5.05 V from 0.1 us, prior mean 5.0 V
+    # below is high from 0.05 us, so the gated clock passes the edges at 0.1 and 0.15 us.
     first = (time >= 0.1e-6) & (time < 0.2e-6)
     rail[time < 0.1e-6] = 4.95
     rail[first] = 4.95 + (time[first] - 0.1e-6) / 0.1e-6 * 0.1
     rail[(time >= 0.2e-6) & (time < 1e-6)] = 5.05
-    below[first] = LOGIC
-    pump[first & (((time - 0.1e-6) % CLOCK_PERIOD) < CLOCK_PERIOD / 2)] = LOGIC
+    below[(time >= 0.05e-6) & (time < 0.15e-6)] = LOGIC
 
     # Drop to 4.75 V at switch-on, then steps that start `phase` after it
     level = 4.75
@@ -131,8 +196,9 @@ def switchon_vectors(step, phase):
     # Load follows the rail through a 50 ns rise
     load = np.where(on & (time < 7.5e-6), rail * np.clip((time - 1e-6) / 50e-9, 0, 1), 0.0)
     power = np.where(below > 0, 2e-3, 0.5e-3)
-    return {"time": time, "v(rail)": rail, "v(en)": en, "v(sw)": sw, "v(load)": load,
-            "v(xdut.below)": below, "v(xdut.clk)": clock, "v(xdut.pump_clk)": pump, "ptot": power}, edges
+    vectors = {"time": time, "v(rail)": rail, "v(en)": en, "v(sw)": sw, "v(load)": load,
+               "v(xdut.below)": below, "v(xdut.clk)": clock, "ptot": power, "v(vdd)": supply(time)}
+    return controller(vectors, release=50e-9), edges
 
 
 @pytest.mark.parametrize("step", [0.080, 0.086])
@@ -164,6 +230,139 @@ def test_switchon_never_recovers_fails():
     vectors, _ = switchon_vectors(0.0, 0.1e-6)
     with pytest.raises(measure.MeasureError, match="band"):
         measure.measure("switchon", vectors)
+
+
+def controller_run(vectors):
+    return measure.Run(vectors, ("en", "clock", "below", "vdd", *measure.CONTROLLER))
+
+
+def test_release_that_holds_passes():
+    vectors = regulate_vectors(0.3e-6)
+    assert measure.check_controller(controller_run(vectors)) == pytest.approx(RELEASE + FLOP_DELAY, abs=STEP)
+
+
+@pytest.mark.parametrize("bench", ["startup", "regulate", "switchon"])
+def test_release_that_drops_once_voids_the_run(bench):
+    vectors = {"startup": startup_vectors(), "regulate": regulate_vectors(0.3e-6),
+               "switchon": switchon_vectors(0.086, 0.1e-6)[0]}[bench]
+    time = vectors["time"]
+    drop = (time > 2.10e-6) & (time < 2.15e-6)
+    vectors["v(xdut.xctrl.release_sync)"] = np.where(drop, 0.0, vectors["v(xdut.xctrl.release_sync)"])
+    with pytest.raises(measure.MeasureError, match=r"fell 1 times .*\(at 2\.(099|10\d) us\)"):
+        measure.measure(bench, vectors)
+
+
+def test_release_fall_with_en_low_is_a_reset():
+    vectors = regulate_vectors(0.3e-6)
+    time = vectors["time"]
+    low = (time > 3e-6) & (time < 3.5e-6)
+    vectors["v(en)"] = np.where(low, 0.0, vectors["v(en)"])
+    vectors["v(xdut.xctrl.release_sync)"] = np.where(low | ((time >= 3.5e-6) & (time < 3.6e-6)), 0.0,
+                                                     vectors["v(xdut.xctrl.release_sync)"])
+    assert measure.check_controller(controller_run(vectors)) == pytest.approx(RELEASE + FLOP_DELAY, abs=STEP)
+
+
+def test_release_glitch_while_the_supply_ramps_is_power_up():
+    vectors = regulate_vectors(0.3e-6)
+    time = vectors["time"]
+    # The synchroniser floats halfway up with VDD, falls at the first clock edge and is released two edges later
+    glitch = (time > 60e-9) & (time < 96e-9)
+    vectors["v(xdut.xctrl.release_sync)"] = np.where(glitch, 0.55 * LOGIC, vectors["v(xdut.xctrl.release_sync)"])
+    assert measure.check_controller(controller_run(vectors)) == pytest.approx(RELEASE + FLOP_DELAY, abs=STEP)
+    measure.measure("regulate", vectors)
+
+
+def test_release_high_from_power_up_is_released():
+    vectors = regulate_vectors(0.3e-6)
+    time = vectors["time"]
+    vectors["v(xdut.xctrl.release_sync)"] = supply(time)
+    run = controller_run(vectors)
+    released, flips = measure.release_flips(run.time, run.release, run.en, run.vdd, run.logic)
+    assert released == pytest.approx(95e-9, abs=STEP)
+    assert flips.size == 0
+    vectors["v(xdut.xctrl.release_sync)"] = np.where((time > 4e-6) & (time < 4.05e-6), 0.0, supply(time))
+    with pytest.raises(measure.MeasureError, match=r"fell 1 times .*\(at (3\.999|4\.000) us\)"):
+        measure.measure("regulate", vectors)
+
+
+def changed(vectors, name, start, stop, value):
+    time = vectors["time"]
+    vectors[name] = np.where((time >= start) & (time < stop), value, vectors[name])
+    return vectors
+
+
+@pytest.mark.parametrize("name, start, stop, value, message", [
+    ("v(xdut.xctrl.below_sample)", 2.400e-6, 2.410e-6, 0.0, r"below_sample changed away from its clock edge at 2\.400"),
+    ("v(xdut.xctrl.below_sample)", 2.3255e-6, 2.376e-6, 0.0, r"below_sample differs from below at its clock edge at 2\.325"),
+    ("v(xdut.pump_clk)", 3.0005e-6, 3.025e-6, LOGIC, r"passed with the gate disabled at (2\.999|3\.000)"),
+    ("v(xdut.pump_clk)", 2.400e-6, 2.425e-6, 0.0, r"pump clock edge dropped at 2\.400"),
+    ("v(xdut.pump_clk)", 2.423e-6, 2.426e-6, 0.0, r"pump_clk fall changed away from its clock edge at 2\.42[23]"),
+    ("v(pgood)", 4.0e-6, 4.02e-6, 0.0, r"pgood changed away from its clock edge at 4\.000"),
+])
+def test_controller_fault_voids_the_run(name, start, stop, value, message):
+    vectors = changed(regulate_vectors(0.3e-6), name, start, stop, value)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.measure("regulate", vectors)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xctrl.below_sample)", "v(xdut.xctrl.release_meta)", "v(pgood)",
+                                  "v(xdut.pump_clk)"])
+def test_controller_missing_vector_fails(name):
+    vectors = regulate_vectors(0.3e-6)
+    del vectors[name]
+    with pytest.raises(measure.MeasureError, match=re.escape(name)):
+        measure.measure("regulate", vectors)
+
+
+def test_release_missing_vector_fails():
+    vectors = regulate_vectors(0.3e-6)
+    del vectors["v(xdut.xctrl.release_sync)"]
+    with pytest.raises(measure.MeasureError, match="release_sync"):
+        measure.measure("regulate", vectors)
+
+
+def test_release_never_rising_fails():
+    vectors = regulate_vectors(0.3e-6)
+    vectors["v(xdut.xctrl.release_sync)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.measure("regulate", vectors)
+
+
+@pytest.mark.parametrize("undershoot_a, undershoot_b", [(-0.2, -0.5), (-0.5, -0.2)])
+def test_phase_figures_known_answer(undershoot_a, undershoot_b):
+    time, _ = base(2e-6)
+    phase_a, phase_b = phases(time, residue=0.33, undershoot_a=undershoot_a, undershoot_b=undershoot_b)
+    vectors = {"time": time, "v(xpump.phase_a)": phase_a, "v(xpump.phase_b)": phase_b,
+               "v(vdd)": np.full_like(time, LOGIC), "v(vddh)": np.full_like(time, VDDH)}
+    figures = measure.measure("pump", vectors)
+    print(figures)
+    assert figures["phase_undershoot"] == pytest.approx(-0.5, abs=1e-9)
+    # Phase B starts to rise while A still sits at 0.33 V, 10% of VDDH; the 60% bumps are no rise
+    assert figures["phase_a_residue_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["phase_b_rises"] == 39
+
+
+def test_phase_figures_in_startup():
+    vectors = startup_vectors()
+    figures = measure.measure("startup", vectors)
+    assert figures["phase_undershoot"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["phase_a_residue_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_phase_b_never_rising_fails():
+    time, _ = base(1e-6)
+    vectors = {"time": time, "v(xpump.phase_a)": np.zeros_like(time), "v(xpump.phase_b)": np.zeros_like(time),
+               "v(vdd)": np.full_like(time, LOGIC), "v(vddh)": np.full_like(time, VDDH)}
+    with pytest.raises(measure.MeasureError, match="full rise"):
+        measure.measure("pump", vectors)
+
+
+def test_pump_missing_phase_fails():
+    time, _ = base(1e-6)
+    vectors = {"time": time, "v(xpump.phase_a)": np.zeros_like(time),
+               "v(vdd)": np.full_like(time, LOGIC), "v(vddh)": np.full_like(time, VDDH)}
+    with pytest.raises(measure.MeasureError, match="phase_b"):
+        measure.measure("pump", vectors)
 
 
 def test_garbled_raw_fails(tmp_path):

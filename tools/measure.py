@@ -16,6 +16,12 @@ RECOVER_BAND = 0.03
 RECOVER_END = 6e-6
 ENERGY_WINDOW = (1e-6, 8e-6)
 SWITCH_OFF = 7.5e-6
+PUMP_CLOCK_START = 50e-9
+SUPPLY_UP = 0.95
+FULL_HIGH = 0.9
+FLOP_WINDOW = 5e-9
+SAMPLE_MARGIN = 1e-9
+CONTROLLER_NETS = ("release_meta", "release_sync", "below_sample", "pgood", "pump_clk", "below")
 
 
 class MeasureError(Exception):
@@ -77,6 +83,128 @@ def trips(time, below, clock, level):
     return np.array(result)
 
 
+def release_flips(time, release, en, vdd, level):
+    """Falls of the release synchroniser while en is high, after its release with the supply up.
+
+    The flops power up in no known state while VDD ramps, so the release is the first moment, once VDD is
+    within 5% of its final value, at which the synchroniser is within 10% of VDD with en high.
+    """
+    up = np.nonzero(vdd >= SUPPLY_UP * np.max(vdd))[0][0]
+    high = (release >= FULL_HIGH * vdd) & (en > level)
+    high[:up] = False
+    if not np.any(high):
+        raise MeasureError("release_sync never rises with en high")
+    released = float(time[np.argmax(high)])
+    falls = crossings(time, release, level, rising=False)
+    falls = falls[falls > released]
+
+    # Keep the falls whose neighbouring samples both have en high
+    enabled = en > level
+    index = np.searchsorted(time, falls)
+    held = enabled[np.clip(index - 1, 0, time.size - 1)] & enabled[np.clip(index, 0, time.size - 1)]
+    return released, falls[held]
+
+
+def controller_faults(time, clock, en, nets, released, level):
+    """Changes of the controller's flops and gated clock that neither a clock edge nor its inputs explain.
+
+    Judged from the release until en next falls. Every change of a flop must follow its own clock edge
+    within FLOP_WINDOW, the release flops must stay high, the comparator sample must take the value that
+    below had at the edge, pgood must only rise and only on a trip, and the gated clock must pass exactly
+    the rising edges whose gate enable was high.
+    """
+    falls_en = crossings(time, en, level, rising=False)
+    falls_en = falls_en[falls_en > released]
+    stop = float(falls_en[0]) if falls_en.size else float(time[-1])
+    rises = crossings(time, clock, level, rising=True)
+    falls = crossings(time, clock, level, rising=False)
+    rises = rises[(rises > released) & (rises < stop - FLOP_WINDOW)]
+    falls = falls[(falls > released) & (falls < stop - FLOP_WINDOW)]
+    high = {name: (lambda when, name=name: np.interp(when, time, nets[name]) > level) for name in nets}
+    faults = []
+
+    def after_edge(name, edges, changes):
+        for when in changes[(changes > released) & (changes < stop)]:
+            ahead = edges[edges <= when]
+            if ahead.size == 0 or when - ahead[-1] > FLOP_WINDOW:
+                faults.append((float(when), f"{name} changed away from its clock edge"))
+
+    # Flop changes only just after their own clock edges
+    for name, edges in (("release_meta", rises), ("release_sync", rises), ("below_sample", falls), ("pgood", falls)):
+        changes = np.concatenate([crossings(time, nets[name], level, True), crossings(time, nets[name], level, False)])
+        after_edge(name, edges, changes)
+    after_edge("pump_clk rise", rises, crossings(time, nets["pump_clk"], level, True))
+    after_edge("pump_clk fall", falls, crossings(time, nets["pump_clk"], level, False))
+
+    # Values after each edge
+    for name in ("release_meta", "release_sync"):
+        for when in crossings(time, nets[name], level, False):
+            if released < when < stop:
+                faults.append((float(when), f"{name} fell with en high"))
+    for edge in falls:
+        steady = high["below"](edge - SAMPLE_MARGIN) == high["below"](edge + SAMPLE_MARGIN)
+        if steady and high["below_sample"](edge + FLOP_WINDOW) != high["below"](edge - SAMPLE_MARGIN):
+            faults.append((float(edge), "below_sample differs from below at its clock edge"))
+        trip = high["release_sync"](edge - SAMPLE_MARGIN) and not high["below"](edge - SAMPLE_MARGIN)
+        was = high["pgood"](edge - SAMPLE_MARGIN)
+        if steady and high["pgood"](edge + FLOP_WINDOW) != (was or trip):
+            faults.append((float(edge), "pgood differs from its set rule at its clock edge"))
+    pulses = crossings(time, nets["pump_clk"], level, True)
+    for edge in rises:
+        enabled = high["below_sample"](edge - SAMPLE_MARGIN) and high["release_sync"](edge - SAMPLE_MARGIN)
+        passed = bool(np.any(np.abs(pulses - edge) <= FLOP_WINDOW))
+        if enabled and not passed:
+            faults.append((float(edge), "pump clock edge dropped"))
+        if passed and not enabled:
+            faults.append((float(edge), "pump clock edge passed with the gate disabled"))
+    return sorted(faults)
+
+
+def check_controller(run):
+    """Void a run in which a controller flop flipped, or the gated clock misbehaved, with its inputs steady."""
+    released, flips = release_flips(run.time, run.release, run.en, run.vdd, run.logic)
+    if flips.size:
+        listed = ", ".join(f"{t * 1e6:.3f}" for t in flips[:5])
+        raise MeasureError(f"release_sync fell {flips.size} times with en high (at {listed} us), "
+                           "so a controller flop flipped and the run is void")
+    nets = {name: getattr(run, name) for name in CONTROLLER_NETS}
+    faults = controller_faults(run.time, run.clock, run.en, nets, released, run.logic)
+    if faults:
+        listed = "; ".join(f"{what} at {when * 1e6:.3f} us" for when, what in faults[:4])
+        raise MeasureError(f"{len(faults)} controller faults ({listed}), so the run is void")
+    return released
+
+
+def phase_figures(time, phase_a, phase_b, vdd, vddh, after):
+    """Lowest phase voltage, and phase A's level as phase B starts each full rise, in % of VDDH."""
+    span = time >= after
+    if not np.any(span):
+        raise MeasureError("no samples after the phases start")
+    undershoot = float(min(np.min(phase_a[span]), np.min(phase_b[span])))
+
+    # A full rise of phase B passes 90% of VDD; it starts where B last left 10% before that
+    low, high = 0.1 * vdd, 0.9 * vdd
+    starts = crossings(time, phase_b - low, 0.0, rising=True)
+    tops = crossings(time, phase_b - high, 0.0, rising=True)
+    starts, tops = starts[starts > after], tops[tops > after]
+    if tops.size == 0:
+        raise MeasureError("phase B never makes a full rise")
+    residue = []
+    for top in tops:
+        before = starts[starts < top]
+        if before.size == 0:
+            continue
+        when = before[-1]
+        residue.append(np.interp(when, time, phase_a) / np.interp(when, time, vddh))
+    if not residue:
+        raise MeasureError("no start of a phase B rise found")
+    return {
+        "phase_undershoot": undershoot,
+        "phase_a_residue_pct": float(max(residue)) * 100,
+        "phase_b_rises": len(residue),
+    }
+
+
 def skip_window(trip_times, start, stop, what):
     """First and last trip inside [start, stop], which bound whole skip periods."""
     inside = trip_times[(trip_times >= start) & (trip_times <= stop)]
@@ -97,25 +225,37 @@ class Run:
         "clock": "v(xdut.clk)",
         "pump_clock": "v(xdut.pump_clk)",
         "power": "ptot",
+        "release": "v(xdut.xctrl.release_sync)",
+        "release_meta": "v(xdut.xctrl.release_meta)",
+        "release_sync": "v(xdut.xctrl.release_sync)",
+        "below_sample": "v(xdut.xctrl.below_sample)",
+        "pgood": "v(pgood)",
+        "pump_clk": "v(xdut.pump_clk)",
+        "phase_a": "v(xdut.xpump.phase_a)",
+        "phase_b": "v(xdut.xpump.phase_b)",
+        "vdd": "v(vdd)",
+        "vddh": "v(vddh)",
     }
 
-    def __init__(self, vectors, needed):
+    def __init__(self, vectors, needed, prefix="xdut."):
         if "time" not in vectors:
             raise MeasureError("run has no time vector")
         self.time = np.asarray(vectors["time"], dtype=float)
         if self.time.size < 3 or np.any(np.diff(self.time) < 0):
             raise MeasureError("time vector is short or not monotonic")
         for name in needed:
-            key = self.NAMES[name]
+            key = self.NAMES[name].replace("xdut.", prefix)
             if key not in vectors:
                 raise MeasureError(f"vector {key} is missing")
             setattr(self, name, np.asarray(vectors[key], dtype=float))
-        self.logic = 0.5 * float(np.max(vectors["v(en)"])) if "v(en)" in vectors else None
-        if self.logic is None or self.logic < 0.5:
-            raise MeasureError("enable never reaches a logic high")
+        if "en" in needed:
+            self.logic = 0.5 * float(np.max(vectors["v(en)"]))
+            if self.logic < 0.5:
+                raise MeasureError("enable never reaches a logic high")
 
 
 def measure_startup(run):
+    check_controller(run)
     t_en = first_crossing(run.time, run.en, run.logic, True, what="en")
     t_rail = first_crossing(run.time, run.rail, RAIL_MIN, True, after=t_en, what="rail") - t_en
     falls = trips(run.time, run.below, run.clock, run.logic)
@@ -127,11 +267,14 @@ def measure_startup(run):
         "t_rail": t_rail * 1e6,
         "t_first_trip": (falls[0] - t_en) * 1e6,
         "rail_settled": settled,
+        **phase_figures(run.time, run.phase_a, run.phase_b, run.vdd, run.vddh, t_en),
     }
 
 
 def measure_regulate(run):
+    released = check_controller(run)
     falls = trips(run.time, run.below, run.clock, run.logic)
+    falls = falls[falls > released]
     start, stop, periods = skip_window(falls, run.time[0], run.time[-1], "regulate")
     grid = (run.time >= start) & (run.time <= stop)
     return {
@@ -144,6 +287,7 @@ def measure_regulate(run):
 
 
 def measure_switchon(run):
+    released = check_controller(run)
     t_sw = first_crossing(run.time, run.sw, run.logic, True, what="sw")
 
     # Prior mean from the burst that starts the run
@@ -175,6 +319,7 @@ def measure_switchon(run):
 
     # Energy of the on-off cycle less regulation with the switch on
     falls = trips(run.time, run.below, run.clock, run.logic)
+    falls = falls[falls > released]
     start, stop, periods = skip_window(falls, t_back, SWITCH_OFF, "switchon regulation")
     regulation = average(run.time, run.power, start, stop)
     total = average(run.time, run.power, *ENERGY_WINDOW) * (ENERGY_WINDOW[1] - ENERGY_WINDOW[0])
@@ -188,16 +333,30 @@ def measure_switchon(run):
     }
 
 
+def measure_pump(run):
+    return phase_figures(run.time, run.phase_a, run.phase_b, run.vdd, run.vddh, PUMP_CLOCK_START)
+
+
+CONTROLLER = ("release", "release_meta", "release_sync", "below_sample", "pgood", "pump_clk")
+
 BENCHES = {
-    "startup": (measure_startup, ("rail", "en", "below", "clock")),
-    "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power")),
-    "switchon": (measure_switchon, ("rail", "en", "sw", "load", "below", "clock", "pump_clock", "power")),
+    "startup": (measure_startup, ("rail", "en", "below", "clock", "phase_a", "phase_b", "vdd", "vddh", *CONTROLLER)),
+    "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power", "vdd", *CONTROLLER)),
+    "switchon": (measure_switchon, ("rail", "en", "sw", "load", "below", "clock", "pump_clock", "power", "vdd",
+                                    *CONTROLLER)),
+    "pump": (measure_pump, ("phase_a", "phase_b", "vdd", "vddh")),
 }
+
+# The pump bench probes its core as xpump and not as a part of xdut
+PREFIX = {"pump": ""}
 
 
 def measure(bench, vectors):
     function, needed = BENCHES[bench]
-    return function(Run(vectors, needed))
+    return function(Run(vectors, needed, PREFIX.get(bench, "xdut.")))
+
+
+STRESS_BENCHES = ("startup", "regulate", "switchon")
 
 
 def main(argv=None):
@@ -213,15 +372,17 @@ def main(argv=None):
     try:
         vectors = stress.read_raw(os.path.join(args.dir, args.raw))
         figures = measure(args.bench, vectors)
-        kit_root = os.path.realpath(os.environ.get("PDK_ROOT", "/opt/pdk"))
-        count, worst = stress.deck_stress(os.path.join(args.dir, args.deck), vectors, kit_root)
+        if args.bench in STRESS_BENCHES:
+            kit_root = os.path.realpath(os.environ.get("PDK_ROOT", "/opt/pdk"))
+            count, worst = stress.deck_stress(os.path.join(args.dir, args.deck), vectors, kit_root)
     except (MeasureError, stress.StressError) as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
     print(f"measure {args.bench}: figures from {args.raw}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    stress.report(count, worst)
+    if args.bench in STRESS_BENCHES:
+        stress.report(count, worst)
     return 0
 
 
