@@ -5,9 +5,9 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/budboost.toml
 export TMPDIR := /tmp
 
-.PHONY: all ctrl test tt signoff clean
+.PHONY: all ctrl layout test tt signoff clean
 
-all: ctrl
+all: ctrl layout
 
 # Synthesise the controller to kit cells as SPICE
 ctrl: build/bb_ctrl.spice
@@ -31,12 +31,21 @@ test: ctrl
 	vvp -n build/dv/tb_ctrl_reset.vvp
 
 # Whole circuit at the typical corner
-tt: ctrl
+tt: ctrl layout
 	signoff sim $(CONFIG) startup --corner tt
 
 # Every sign-off configuration
-signoff: ctrl
+signoff: ctrl layout
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 clean:
 	rm -rf build
+
+# Pump core layout, redrawn every time because the script is quick
+layout:
+	mkdir -p build/gds
+	$${PYTHON_EXE:-python3} layout/bb_pump.py build/gds/bb_pump.gds
+
+# Picture of the pump core layout
+doc/bb_pump_layout.png: layout layout/plot.py
+	klayout -zz -rd gds=build/gds/bb_pump.gds -rd png=$@ -r layout/plot.py
