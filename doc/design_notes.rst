@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure that was met while the first whole circuit was brought up, with its cause and the fix now in the sources. The runs named are ``signoff sim signoff/budboost.toml BENCH --corner CORNER`` unless another command is given.
+Each note below is a failure that was met while the circuit was brought up, with its cause and the fix now in the sources. The runs named are ``signoff sim signoff/budboost.toml BENCH --corner CORNER`` unless another command is given.
 
 Logic cell nodes spiking to 18 V
 --------------------------------
@@ -11,7 +11,26 @@ The first ``startup`` run at tt reported a gate stress of 18.4 V, on an inner no
 Pump bursts while the clock gate was disabled
 ---------------------------------------------
 
-In ``switchon`` at tt the pump fired two extra bursts at 4.2 us although ``below`` and the gate enable of ``sky130_fd_sc_hd__dlclkp_1`` were low, and the rail climbed to 5.12 V. The latch node of the clock gate flipped at a rising clock edge, because with no junction capacitance it charge-shared with a floating inner node while the step was near 2 ns. A run of the same deck with a 0.5 ns step limit showed no extra burst. The fix is in the configuration: every kit cell of the controller is simulated from the kit's layout extracted with capacitance (``parasitics = "c"``), which gives the cells their real junction and wiring loads. With it the extra bursts were gone at the original step limit.
+In ``switchon`` at tt the pump fired two extra bursts at 4.2 us although ``below`` and the gate enable of ``sky130_fd_sc_hd__dlclkp_1`` were low, and the rail climbed to 5.12 V. The latch node of the clock gate flipped at a rising clock edge. A run of the same deck with a 0.5 ns step limit showed no extra burst. Every kit cell of the controller is now simulated from the kit's layout extracted with capacitance (``parasitics = "c"``), which gives the cells their junction and wiring loads. That change alone did not cure the flips, although the first runs after it showed none: the review of the first whole circuit found ``release_sync`` falling about 15 times in 6 us of ``regulate`` at ff_hot with the extracted cells. The cure is the simulator accuracy of the next note.
+
+Controller flops flipping at a coarse time step
+-----------------------------------------------
+
+With the benches' 2 ns step limit and default tolerances, the release synchroniser ``xdut.xctrl.release_sync`` fell about 15 times in 6 us of ``regulate`` at ff_hot with ``en`` high, and in ``startup`` at tt the pump clock stopped for three cycles at 0.84 us. A flop's internal node charge-shares on a clock edge when the solver steps across the edge in one or two large steps, and a single flip delays a burst by a skip period. The sign-off options first set ``reltol=1e-4`` beside ``method=gear``. That was not enough, because the crossing runs then still flipped after runs of 0.8 to 2 ns steps: in ``startup`` at ff_hot with VDD 1.62 V three flops changed state together at 3.98 us with the clock and ``en`` steady, in ``regulate`` at ff_hot ``pump_clk`` fell 2 ns ahead of the clock at 2.04 us, and ``below_sample`` changed with its clock steady at 1.37 us in ``regulate`` at S2 of the crossings page. The three whole-circuit decks now also limit the step to 0.5 ns, which made ``regulate`` at ff_hot about a fifth slower, and the same runs then showed no fault.
+
+``tools/measure.py`` voids a whole-circuit run in which a controller flop or the gated clock does what its inputs do not say: ``release_sync`` falling while ``en`` is high after the release, any flop changing away from its own clock edge, ``below_sample`` or ``pgood`` taking a value that their inputs at the edge do not give, and a pump clock edge dropped or passed against the gate enable. The release is taken once VDD is within 5% of its final value, because the flops power up in no known state. In ``switchon`` at ss_cold the synchroniser floated to 0.88 V with VDD at 1.55 V and fell at the first clock edge, and in ``startup`` at tt with the supplies ramped over 2 us (``--at tramp=2e-6``) it drifted up and fell at 1.09 us with VDD at 0.98 V, before the ring had started. That run finished without a 'timestep too small' error.
+
+First trip counted during the supply ramp
+-----------------------------------------
+
+In ``regulate`` at ff_hot, ``below`` rose to about 1 V while the supplies ramped and fell near 60 ns, and the measurement took that as the first trip. The ripple and the mean then included the rail's dip before the first burst, and the ripple read 139 mV where the whole skip periods gave 113 mV. Trips now count only after the controller's release.
+
+Pump phases pulled below ground
+-------------------------------
+
+In ``startup`` at tt ``phase_b`` reached -0.66 V and ``phase_a`` -0.20 V in every cycle, and ``phase_a`` took about 20 ns to fall from 1.7 V to ground, because its 40 um pull-down carried the transfer current of both C1 and C3. Wider pull-downs alone did not cure it. When phase A falls, C3's top plate falls with it and D3 fills C3 from C2 while phase B is still low in the non-overlap gap, so that current leaves ``phase_b`` through its pull-down. When phase B falls, D2 fills C2 from C1 in the same way and pulls ``phase_a`` down. The faster one pull-down makes its own phase fall, the harder it pulls the other phase below ground: at ff_hot a 320 um pull-down on path A with 400 um on path B gave -0.20 and -0.30 V, and 480 um on path A gave -0.15 and -0.32 V.
+
+Each last stage now has a split predriver. The pull-up's gate is driven as before, and the pull-down's gate has its own inverter whose 4 um pMOS turns the pull-down on over about 3 ns, after the pull-up is off, while its nMOS still turns the pull-down off at once. With 320 um on path A and 400 um on path B, ``startup`` gave a lowest phase of -0.12 V at tt, -0.10 V at ss_cold and -0.13 V at ff_hot, and phase A was within 1.6 to 4.6% of VDDH of ground as phase B began to rise (schematic of every block).
 
 Regulation run overshooting to 6.1 V
 ------------------------------------
@@ -36,9 +55,24 @@ The first cut of ``bb_drv`` let the two input transistors of its level shifter o
 Comparator too slow at 5 mV of overdrive
 ----------------------------------------
 
-The first sizing of the comparator's second stage put a larger pMOS gate on the first-stage output, and the delay at 5 mV of overdrive did not come under 20 ns. The second-stage pMOS is now a quarter of a mirror device (W 0.6 um, L 2 um) with a sink sized to balance it, and the ``cmp`` bench gives at most 18.9 ns over the three corners and two crossings. The margin is thin and is kept in view when the corners are closed.
+The first sizing of the comparator's second stage put a larger pMOS gate on the first-stage output, and the delay at 5 mV of overdrive did not come under 20 ns. The second-stage pMOS is now a quarter of a mirror device (W 0.6 um, L 2 um) with a sink sized to balance it, and the ``cmp`` bench gives at most 18.9 ns over the three corners and two crossings. That margin was too thin: at the crossing of ff and 105 C with resistors and capacitors high and VDD at 1.98 V the fall delay came to 22.8 ns, because the first-stage output must slew about 0.8 V on the least bias current. XM5 now has L = 1 um, which halves its gate, and XM6 is 3 um wide to balance it, so the worst delay over every corner and crossing is 16.5 ns (``doc/crossings.rst``).
 
 Cell file titles read as devices
 --------------------------------
 
 A block file whose first line was a bare title (``Rail divider``) was read as a resistor when sign-off inlined it, and every ``offset`` sample failed. Every file under ``spice/`` now starts with a comment title.
+
+Pump core layout: level-shifter pull-up drains open in LVS
+----------------------------------------------------------
+
+The first drawn core did not match its schematic because the drain straps of the level shifters' pull-ups were open. Each column's drain strap landed at the right end of the pull-down's drain bar, and the 1 um long pull-ups have their drain further right, so the strap missed them. Every drain bar in ``layout/bb_pump.py`` now starts near the left end of its device, so one strap lands on both bars.
+
+Pump core layout: one inverter a path missing in LVS
+----------------------------------------------------
+
+The device and net counts were off by one inverter in each phase path, because the schematic had gained the split predriver of the last stage. The layout now has a separate column for the slow predriver (XMB3S and XMB3F), and the last stage's two gates are driven separately.
+
+Pump core layout: metal 2 spacing at the transfer devices
+---------------------------------------------------------
+
+KLayout's m2.3ab and Magic's met2.3b rules failed beside each transfer device, because its drain bar is over 3 um wide and the source pad sat 0.24 um from it where 0.28 um is needed. The source bar now sits 0.34 um below the drain bar.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation. Each finding below was worked through a concrete failing case, and the plan was changed before the blocks were written. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation (S1 and R1 to R8). The first whole circuit was reviewed from its netlists and the waveforms of its sign-off runs, with a few runs at other simulator settings (R9 and R10), and the plan for the drawn pump core and the model was reviewed by reading alone (R11 to R15). Each finding below was worked through a concrete failing case, and the design or the plan was changed before the work it concerns. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -57,5 +57,40 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - minor
      - The budget holds 15 mV for the vref drop and 50 mV for three sigma, the divider units are 1.41 um wide, and vref carries at most 30 uA.
      - ``offset`` with 30 samples at three corners; goals ``rail_mean_high_3sigma`` and ``rail_mean_low_3sigma``; ``i_vref_max`` of ``regulate``.
+   * - R9
+     - With the benches' 2 ns step limit and default tolerances, the release synchroniser ``xdut.xctrl.release_sync`` fell about 15 times in 6 us of ``regulate`` at ff_hot with ``en`` high, and in ``startup`` at tt the pump clock stopped for three cycles at 0.84 us, so the first signed figures came from runs with dropped pump cycles.
+     - critical
+     - The sign-off options set ``reltol=1e-4`` beside ``method=gear``, and the whole-circuit decks limit the step to 0.5 ns, because ``reltol=1e-4`` alone still left flips at three crossings and at ff_hot. ``tools/measure.py`` voids a whole-circuit run in which ``release_sync`` falls while ``en`` is high after the release, a flop changes away from its clock edge or against its inputs, or the gated clock drops or passes an edge against its enable.
+     - ``tests/test_measure.py`` (a trace that holds, one that drops once in each bench, a fall with ``en`` low, a power-up glitch, flips of the sample, ``pgood`` and the gated clock, missing vectors); every run of ``startup``, ``regulate`` and ``switchon`` at every corner; the rows ``startup_time_fast_ring`` and ``function_fast_ring``; ``startup`` at tt with the supplies ramped over 2 us; the whole-circuit crossings in ``doc/crossings.rst``.
+   * - R10
+     - In ``startup`` at tt ``phase_b`` reached -0.66 V and ``phase_a`` -0.20 V in every cycle, and ``phase_a`` took about 20 ns to fall to ground, because one 40 um pull-down carried the transfer current of C1 and C3.
+     - major
+     - Wider last-stage pull-downs (320 um on path A, 400 um on path B), each turned on slowly by a predriver of its own, so that a falling phase no longer drives tens of mA through the next transfer device out of the other phase's bottom plate. Guard rings around both last stages and each deep n-well in the drawn core.
+     - ``phase_undershoot`` and ``phase_a_residue_pct`` of ``startup`` at every corner and of the ``pump`` bench; the crossings in ``doc/crossings.rst``; DRC and LVS of ``signoff/bb_pump.toml``.
+   * - R11
+     - Once the pump is extracted, a slip in ``spice/bb_pump.spice`` alone is seen only by LVS, and a flying capacitor drawn at half size moves ``rail_error`` and start-up too little to fail a row, so such a fault check fails.
+     - major
+     - The second circuit fault changes a simulated block and a parameter that the model takes (the comparator's trip, for example), and fails a row by value at one corner.
+     - Pending with the model (``fault_model`` in ``signoff/pending``).
+   * - R12
+     - The pump schematic modelled each deep n-well with a ``diode_ps2dn`` instance, which the kit's Magic technology extracts only from the photodiode layer, so LVS would find four schematic devices with no layout.
+     - major
+     - XDN1 to XDN4 and the pump's wire-load estimates left the schematic, and the extraction carries the wells' capacitance.
+     - LVS of ``signoff/bb_pump.toml``.
+   * - R13
+     - At ``reltol=1e-4`` a whole-circuit run takes 200 to 480 s on one core, so nine such runs, three more in the model bench, the mismatch samples, the pump configuration and the faults could pass the 30 minutes of CI.
+     - major
+     - Every simulated fault is aimed at a row that runs at one corner, the whole-circuit benches have ``minutes`` for their slowest corner, and CI is timed in each piece of work.
+     - The CI time recorded with each change.
+   * - R14
+     - A command bench's netlist holds only the cells named in its ``cell``, so a ``regulate`` run inside the model bench would stop on the controller's kit cells.
+     - minor
+     - The model bench's ``cell`` list names the blocks and the controller's kit cells.
+     - Pending with the model (``model`` in ``signoff/pending``).
+   * - R15
+     - ``res`` and ``cap`` are corner keys that ``--at`` cannot set, and a corner added to ``signoff/budboost.toml`` would join every locked row.
+     - minor
+     - The passives crossings run from a configuration of the project's own outside ``signoff/``, and are recorded in ``doc/crossings.rst``.
+     - ``doc/crossings.rst``.
 
-The start-up crossing of R6 was run once outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V, schematic netlists). It gave ``t_rail`` of 3.33 us, inside the 5 us that the review asked for, and a settled rail of 4.978 V. The ``osc`` bench at the same crossing gave 14.49 MHz, the slowest ring of the runs made.
+The start-up crossing of R6 was run outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V). With the drawn pump core extracted, every other block on its schematic and the 0.5 ns step limit of R9, it gave a ``t_rail`` of 3.02 us, inside the 5 us that the review asked for, and a settled rail of 4.994 V. The slowest ring of all the runs is not at that crossing but at ff and 105 C with resistors and capacitors high and VDD at 1.98 V (12.55 MHz, ``doc/crossings.rst``).

@@ -1,22 +1,22 @@
 # budboost
 
-budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. A 5 V driver switches the rail onto the gate of a high-side load switch at up to 10 kHz.
+budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. Its core (both phase paths, the transfer devices and the flying capacitors) is drawn by a klayout.db script and simulated from its extraction. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. A 5 V driver switches the rail onto the gate of a high-side load switch at up to 10 kHz.
 
 ```
- VREF ──┬──────────────┬────────────────────────────┐
-        │              │                            │
-   ┌────┴────┐   clk ┌─┴─────────┐ pump_clk ┌───────┴──────────────────────┐
-EN─┤ bb_osc  ├──────►│ bb_ctrl   ├─────────►│ bb_pump                      │
-   │ starved │       │ sample,   │          │ non-overlap ─► bb_phase A ─► C1, C3
-   │ ring    │       │ clock gate├──► PGOOD │             └► bb_phase B ─► C2
-   └─────────┘       └─────▲─────┘          │ D1..D4, VDDH ─► RAIL         │
-                      below│                └──────────────┬───────────────┘
-                     ┌─────┴─────┐   tap   ┌────────┐      │ RAIL ── reservoir
-                     │ bb_cmp    │◄────────┤ bb_div ├──────┤
-                     └───────────┘         └────────┘      │
-                                                     ┌─────┴────┐
-                                               SW ──►│ bb_drv   ├──► LOAD
-                                                     └──────────┘
+ VREF ──┬──────────────┬──────────────────────────────────────┐
+        │              │                                      │
+   ┌────┴────┐   clk ┌─┴─────────┐ pump_clk ┌────────┐ na,nb ┌─┴──────────────────────────┐
+EN─┤ bb_osc  ├──────►│ bb_ctrl   ├─────────►│ bb_nol ├──────►│ bb_pump (drawn core)       │
+   │ starved │       │ sample,   │          │ non-   │       │ bb_phase A ─► C1, C3       │
+   │ ring    │       │ clock gate├──► PGOOD │ overlap│       │ bb_phase B ─► C2           │
+   └─────────┘       └─────▲─────┘          └────────┘       │ D1..D4, VDDH ─► RAIL       │
+                      below│                                 └─────────────┬──────────────┘
+                     ┌─────┴─────┐   tap   ┌────────┐                      │ RAIL ── reservoir
+                     │ bb_cmp    │◄────────┤ bb_div ├──────────────────────┤
+                     └───────────┘         └────────┘                      │
+                                                                     ┌─────┴────┐
+                                                               SW ──►│ bb_drv   ├──► LOAD
+                                                                     └──────────┘
 ```
 
 ## Results
@@ -44,15 +44,18 @@ From the same run, the goals give a highest mean rail plus three sigma of 5.035 
 | Block | Schematic | Block bench | Whole-circuit simulation | Layout | Extraction |
 |---|---|---|---|---|---|
 | bb_osc | done | `osc` | done | not needed | not needed |
-| bb_pump, bb_phase | done | `pump`, `phase_b` | done | not drawn | not run |
+| bb_nol | done | `shifters` (outside CI) | done | not needed | not needed |
+| bb_pump (bb_phase A and B, D1 to D4, C1 to C3) | done | `pump`, `phase_b`, `shifters` | done, extracted | drawn, DRC and LVS clean | capacitance, simulated in every bench |
 | bb_div | done | `div`, `offset` | done | not needed | not needed |
 | bb_cmp | done | `cmp`, `offset` | done | not needed | not needed |
 | bb_drv | done | `drv` | done | not needed | not needed |
 | bb_ctrl | RTL, synthesised | `dv/tb_ctrl_reset.sv` | done, as kit cells | flow not built | kit cells extracted |
 
+The drawn pump core is signed off on its own by `signoff run signoff/bb_pump.toml` (DRC in KLayout and Magic, LVS in Netgen, and the pump output with 25 uA of load on the extraction at every corner). The crossings of the supply, temperature and passives ranges that no corner covers are run outside CI, and `doc/crossings.rst` lists them with their commands and figures. The pump core's layout is shown in `doc/bb_pump_layout.png`.
+
 ## Use
 
-You need the `signoff` command on the PATH, since it is the project's sign-off, together with ngspice, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the `signoff` command on the PATH, since it is the project's sign-off, together with ngspice, Yosys, Icarus Verilog, KLayout with its Python module, Magic, Netgen and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Run the whole circuit at tt, from zero to a settled rail, and print the rail figures:
 
@@ -66,16 +69,24 @@ Run the tests (measurement scripts, the cell port mapper and the controller rese
 make test
 ```
 
-`make signoff` runs every configuration in `signoff/`, and `.ci/run` does everything from a clean clone.
+Draw the pump core into `build/gds/bb_pump.gds`, and its picture into `doc/bb_pump_layout.png`:
+
+```
+make layout
+make doc/bb_pump_layout.png
+```
+
+`make signoff` draws the core and runs every configuration in `signoff/`, and `.ci/run` does everything from a clean clone.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, and the top `budboost.spice` |
-| `benches/` | ngspice decks of the blocks and the whole circuit |
+| `layout/` | The pump core's drawing script and its picture script |
+| `benches/` | ngspice decks of the blocks and the whole circuit, and the configuration of the crossings |
 | `rtl/`, `dv/` | Controller RTL, its Yosys script and its reset test |
 | `tools/` | Measurement and build scripts |
 | `tests/` | Tests, their `cases/` and the planted `faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and `pending` |
-| `doc/` | Design review and design notes |
+| `signoff/` | Sign-off configurations, the locked limits and `pending` |
+| `doc/` | Design review, design notes, crossings and the layout picture |
