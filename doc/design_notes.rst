@@ -18,6 +18,28 @@ Controller flops flipping at a coarse time step
 
 With the benches' 2 ns step limit and default tolerances, the release synchroniser ``xdut.xctrl.release_sync`` fell about 15 times in 6 us of ``regulate`` at ff_hot with ``en`` high, and in ``startup`` at tt the pump clock stopped for three cycles at 0.84 us. A flop's internal node charge-shares on a clock edge when the solver steps across the edge in one or two large steps, and a single flip delays a burst by a skip period. The sign-off options first set ``reltol=1e-4`` beside ``method=gear``. That was not enough, because the crossing runs then still flipped after runs of 0.8 to 2 ns steps: in ``startup`` at ff_hot with VDD 1.62 V three flops changed state together at 3.98 us with the clock and ``en`` steady, in ``regulate`` at ff_hot ``pump_clk`` fell 2 ns ahead of the clock at 2.04 us, and ``below_sample`` changed with its clock steady at 1.37 us in ``regulate`` at S2 of the crossings page. The three whole-circuit decks now also limit the step to 0.5 ns, which made ``regulate`` at ff_hot about a fifth slower, and the same runs then showed no fault.
 
+At these settings each whole-circuit run stays well inside the 10 minutes it may take on one core. In the run of ``.ci/run`` on commit 84a4fde, with the pump core extracted and ten runs side by side on eight cores, the runs took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``startup``
+     - 275 s
+     - 319 s
+     - 215 s
+   * - ``regulate``
+     - 117 s
+     - 102 s
+     - 103 s
+   * - ``switchon``
+     - 171 s
+     - 160 s
+     - 160 s
+
 ``tools/measure.py`` voids a whole-circuit run in which a controller flop or the gated clock does what its inputs do not say: ``release_sync`` falling while ``en`` is high after the release, any flop changing away from its own clock edge, ``below_sample`` or ``pgood`` taking a value that their inputs at the edge do not give, and a pump clock edge dropped or passed against the gate enable. The release is taken once VDD is within 5% of its final value, because the flops power up in no known state. In ``switchon`` at ss_cold the synchroniser floated to 0.88 V with VDD at 1.55 V and fell at the first clock edge, and in ``startup`` at tt with the supplies ramped over 2 us (``--at tramp=2e-6``) it drifted up and fell at 1.09 us with VDD at 0.98 V, before the ring had started. That run finished without a 'timestep too small' error.
 
 First trip counted during the supply ramp

@@ -21,23 +21,26 @@ EN─┤ bb_osc  ├──────►│ bb_ctrl   ├───────�
 
 ## Results
 
-Every figure below comes from `signoff run signoff/budboost.toml`, run on this tree with the schematic netlists of every block (the pump core is not drawn yet) and the controller's kit cells extracted from the kit's layout. The corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, res and cap high) and ff_hot (1.98 V, 3.6 V, 105 C, res and cap low).
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree (commit 84a4fde), which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`. In every whole-circuit run the drawn pump core is simulated from its extraction (capacitance only), the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp and bb_drv from their schematics. The rise time and the power are taken on these same netlists. The corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, res and cap high) and ff_hot (1.98 V, 3.6 V, 105 C, res and cap low).
 
 | Parameter | Bench | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Settled rail after start-up | startup | 4.957 (ss_cold) | 4.969 | 5.018 (ff_hot) | 4.75 to 5.25 | V |
-| Enable to rail above 4.75 V | startup | 1.54 (ff_hot) | 2.17 | 3.36 (ss_cold) | at most 6 | us |
-| Mean rail over whole skip periods | regulate | 4.968 (ss_cold) | 4.979 | 4.991 (ff_hot) | 4.75 to 5.25 | V |
-| Ripple, peak to peak | regulate | 0.063 (ss_cold) | 0.083 | 0.117 (ff_hot) | at most 0.25 | V |
-| Rail trip, one sigma of 30 mismatch samples | offset | 14.0 (ff_hot) | 14.2 | 14.5 (ss_cold) | at most 83.3 | mV |
-| Recovery after switch-on, to 3% | switchon | 0 (ff_hot) | 0.12 | 0.12 (tt) | at most 5 | us |
-| Load rise, 10 to 90% | switchon | 67.9 (ss_cold) | 75.3 | 75.7 (ff_hot) | at most 200 | ns |
-| Regulation power, switch on | regulate | | 0.351 | | at most 1.1 | mW |
-| Energy of one on-off cycle | switchon | | 0.94 | | | nJ |
-| Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
-| Largest drain-to-source voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 10.5 | V |
+| Settled rail after start-up | startup | 4.975 (ss_cold) | 5.013 | 5.017 (ff_hot) | 4.75 to 5.25 | V |
+| Enable to rail above 4.75 V | startup | 1.22 (ff_hot) | 1.64 | 3.22 (ss_cold) | at most 6 | us |
+| Mean rail over whole skip periods | regulate | 4.969 (ss_cold) | 4.984 | 5.002 (ff_hot) | 4.75 to 5.25 | V |
+| Ripple, peak to peak | regulate | 0.061 (ss_cold) | 0.085 | 0.118 (ff_hot) | at most 0.25 | V |
+| Rail trip, one sigma of 30 mismatch samples | offset | 14.0 (ff_hot) | 14.1 | 14.5 (ss_cold) | at most 83.3 | mV |
+| Recovery after switch-on, to 3% | switchon | 0 (tt) | 0 | 0.10 (ff_hot) | at most 5 | us |
+| Load rise, 10 to 90% | switchon | 68.4 (ss_cold) | 73.7 | 81.1 (ff_hot) | at most 200 | ns |
+| Regulation power, switch on | regulate | | 0.360 | | at most 1.1 | mW |
+| Energy of one on-off cycle | switchon | | 0.58 | | | nJ |
+| Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.14 (ff_hot, switchon) | at most 5.5 | V |
+| Largest drain-to-source voltage | startup, regulate, switchon | | | 5.14 (ff_hot, switchon) | at most 10.5 | V |
+| Enable to rail above 4.75 V, ff_hot with VDD 1.62 V | startup | | | 0.82 | at most 6 | us |
+| Settled rail after start-up, ff_hot with VDD 1.62 V | startup | | | 4.995 | 4.75 to 5.25 | V |
+| Pump output with 25 uA of load, clocked without a break (drawn core, extracted) | pump | 7.87 (ss_cold) | 9.28 | 10.82 (ff_hot) | at least 5.25 | V |
 
-From the same run, the goals give a highest mean rail plus three sigma of 5.035 V, a lowest mean rail less three sigma of 4.925 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.360 mW. The stretch ripple of 100 mV is missed at ff_hot (116.5 mV). The model, the logic bench and the controller's flow are not built yet, and their rows stand in `signoff/pending`.
+The last two rows of the whole circuit are a crossing of the project's own, where the ring runs fastest. From the same run, the goals give a highest mean rail plus three sigma of 5.045 V, a lowest mean rail less three sigma of 4.925 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.365 mW. The drawn core is 253 by 297 um (75,111 um2). The stretch ripple of 100 mV is missed at ff_hot (117.5 mV). The model, the logic bench and the controller's flow are not built yet, and their rows stand in `signoff/pending`.
 
 ## Status
 
