@@ -40,7 +40,7 @@ At these settings each whole-circuit run stays well inside the 10 minutes it may
      - 160 s
      - 160 s
 
-``tools/measure.py`` voids a whole-circuit run in which a controller flop or the gated clock does what its inputs do not say: ``release_sync`` falling while ``en`` is high after the release, any flop changing away from its own clock edge, ``below_sample`` or ``pgood`` taking a value that their inputs at the edge do not give, and a pump clock edge dropped or passed against the gate enable. The release is taken once VDD is within 5% of its final value, because the flops power up in no known state. In ``switchon`` at ss_cold the synchroniser floated to 0.88 V with VDD at 1.55 V and fell at the first clock edge, and in ``startup`` at tt with the supplies ramped over 2 us (``--at tramp=2e-6``) it drifted up and fell at 1.09 us with VDD at 0.98 V, before the ring had started. That run finished without a 'timestep too small' error.
+``tools/measure.py`` voids a whole-circuit run in which a controller flop or the gated clock does what its inputs do not say: ``release_sync`` falling while ``en`` is high after the release, any flop changing away from its own clock edge, ``below_sample`` or ``pgood`` taking a value that their inputs at the edge do not give, and a pump clock edge dropped or passed against the gate enable. The release is taken once VDD is within 5% of its final value, because the flops power up in no known state. In ``switchon`` at ss_cold the synchroniser floated to 0.88 V with VDD at 1.55 V and fell at the first clock edge, and in ``startup`` at tt with the supplies ramped over 2 us (``--at tramp=2e-6``) it drifted up and fell at 1.09 us with VDD at 0.98 V, before the ring had started. That run, repeated at the final settings, finished without a 'timestep too small' error and with no controller fault after the release (``t_rail`` 3.04 us from ``en``, which rises while the supplies are still at a tenth of their value).
 
 First trip counted during the supply ramp
 -----------------------------------------
