@@ -98,3 +98,8 @@ Pump core layout: metal 2 spacing at the transfer devices
 ---------------------------------------------------------
 
 KLayout's m2.3ab and Magic's met2.3b rules failed beside each transfer device, because its drain bar is over 3 um wide and the source pad sat 0.24 um from it where 0.28 um is needed. The source bar now sits 0.34 um below the drain bar.
+
+Pump core row not passed while its bench held an undrawn block
+--------------------------------------------------------------
+
+The first ``signoff run signoff/bb_pump.toml`` on the drawn core passed DRC, LVS and extraction but failed ``pump_function`` with "bb_nol has no layout yet", because the ``pump`` bench drove the core through the non-overlap generator, which stays a schematic block. The bench now drives the core's two inputs from sources through 1 kohm, with a 4 ns gap at each edge as bb_nol gives at tt, so the drawn core is judged alone. bb_nol's own gap, with mismatch, is judged by the ``shifters`` bench of ``doc/crossings.rst``.

@@ -20,7 +20,7 @@ XMB2N b2 b1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 
 
 * split predriver, pull-up gate
 XMB3P b3p b2 vddh vddh sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=2 ad=11.6 as=11.6 pd=41.16 ps=81.16 $ turns the pull-up off first
-XMB3N b3p b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
+XMB3N b3p b2 vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16 $ half of XMB3P, so the pull-up turns on after XMB3F has turned the pull-down off
 
 * split predriver, pull-down gate
 * Turn the pull-down on slowly, because a fast phase fall drives tens of mA through the next transfer

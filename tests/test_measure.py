@@ -277,7 +277,7 @@ def test_release_high_from_power_up_is_released():
     time = vectors["time"]
     vectors["v(xdut.xctrl.release_sync)"] = supply(time)
     run = controller_run(vectors)
-    released, flips = measure.release_flips(run.time, run.release, run.en, run.vdd, run.logic)
+    released, flips = measure.release_flips(run.time, run.release_sync, run.en, run.vdd, run.logic)
     assert released == pytest.approx(95e-9, abs=STEP)
     assert flips.size == 0
     vectors["v(xdut.xctrl.release_sync)"] = np.where((time > 4e-6) & (time < 4.05e-6), 0.0, supply(time))

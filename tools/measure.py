@@ -162,7 +162,7 @@ def controller_faults(time, clock, en, nets, released, level):
 
 def check_controller(run):
     """Void a run in which a controller flop flipped, or the gated clock misbehaved, with its inputs steady."""
-    released, flips = release_flips(run.time, run.release, run.en, run.vdd, run.logic)
+    released, flips = release_flips(run.time, run.release_sync, run.en, run.vdd, run.logic)
     if flips.size:
         listed = ", ".join(f"{t * 1e6:.3f}" for t in flips[:5])
         raise MeasureError(f"release_sync fell {flips.size} times with en high (at {listed} us), "
@@ -225,7 +225,6 @@ class Run:
         "clock": "v(xdut.clk)",
         "pump_clock": "v(xdut.pump_clk)",
         "power": "ptot",
-        "release": "v(xdut.xctrl.release_sync)",
         "release_meta": "v(xdut.xctrl.release_meta)",
         "release_sync": "v(xdut.xctrl.release_sync)",
         "below_sample": "v(xdut.xctrl.below_sample)",
@@ -337,7 +336,7 @@ def measure_pump(run):
     return phase_figures(run.time, run.phase_a, run.phase_b, run.vdd, run.vddh, PUMP_CLOCK_START)
 
 
-CONTROLLER = ("release", "release_meta", "release_sync", "below_sample", "pgood", "pump_clk")
+CONTROLLER = ("release_meta", "release_sync", "below_sample", "pgood", "pump_clk")
 
 BENCHES = {
     "startup": (measure_startup, ("rail", "en", "below", "clock", "phase_a", "phase_b", "vdd", "vddh", *CONTROLLER)),
