@@ -5,7 +5,7 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/budboost.toml
 export TMPDIR := /tmp
 
-.PHONY: all ctrl layout test tt signoff clean
+.PHONY: all ctrl layout test logic tt signoff clean plots flow record
 
 all: ctrl layout
 
@@ -22,6 +22,10 @@ build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v &: rtl/bb_ctrl.sv rtl/bb_ctrl.ys
 build/bb_ctrl.spice: build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v tools/kit_ports.py
 	python3 tools/kit_ports.py build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v $(KIT_HD)/spice/sky130_fd_sc_hd.spice -o $@ --ports "clk en below pump_clk pgood"
 
+# Place and route the controller through the stock OpenROAD flow
+flow:
+	bash flow/run.sh build/flow
+
 # Unit tests and the controller reset test
 test: ctrl
 	python3 -m pytest -v tests
@@ -29,6 +33,10 @@ test: ctrl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/dv/tb_ctrl_reset.vvp dv/tb_ctrl_reset.sv rtl/bb_ctrl.sv \
 		$(KIT_HD)/verilog/primitives.v $(KIT_HD)/verilog/sky130_fd_sc_hd.v
 	vvp -n build/dv/tb_ctrl_reset.vvp
+
+# Logic benches of the controller around the model
+logic:
+	bash dv/logic.sh
 
 # Whole circuit at the typical corner
 tt: ctrl layout
@@ -49,3 +57,33 @@ layout:
 # Picture of the pump core layout
 doc/bb_pump_layout.png: layout layout/plot.py
 	klayout -zz -rd gds=build/gds/bb_pump.gds -rd png=$@ -r layout/plot.py
+
+# Model record of 1 ms with the switch toggling at 10 kHz, from block runs at tt
+record: ctrl layout
+	rm -rf build/plots/record
+	signoff sim $(CONFIG) record --corner tt --out build/plots/record
+
+# Datasheet plots from three whole-circuit runs and the model record
+# Each run has its own stamp, so make -j runs them side by side. The startup run also takes the 1.62 V point
+# of the fast-ring rows and needs two cores. The layout is order-only because it is redrawn on every make,
+# and its script stands in for it as a prerequisite.
+PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) benches/supplies.sp \
+	benches/threshold.sp tools/measure.py tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
+
+plots: build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp record
+	python3 doc/plots.py --runs build/plots --out doc
+
+build/plots/startup_tt.stamp: benches/startup.sp $(PLOT_INPUTS) | layout
+	rm -rf build/plots/startup_tt
+	signoff sim $(CONFIG) startup --corner tt --out build/plots/startup_tt
+	touch $@
+
+build/plots/regulate_ff_hot.stamp: benches/regulate.sp $(PLOT_INPUTS) | layout
+	rm -rf build/plots/regulate_ff_hot
+	signoff sim $(CONFIG) regulate --corner ff_hot --out build/plots/regulate_ff_hot
+	touch $@
+
+build/plots/switchon_tt.stamp: benches/switchon.sp $(PLOT_INPUTS) | layout
+	rm -rf build/plots/switchon_tt
+	signoff sim $(CONFIG) switchon --corner tt --out build/plots/switchon_tt
+	touch $@

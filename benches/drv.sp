@@ -5,10 +5,10 @@ Load driver block bench
 Vvdd vsup 0 {vdd}
 Rvdd vsup vdd 1
 
-* Rail held by a 450 pF reservoir and a 5.0 V source through 1 kohm
+* Rail held by a 550 pF reservoir and a 5.0 V source through 1 kohm
 Vrail rsrc 0 5.0
 Rrail rsrc rail 1k
-Xres rail 0 sky130_fd_pr__cap_mim_m3_1 W=474 L=474
+Xres rail 0 sky130_fd_pr__cap_mim_m3_1 W=524 L=524
 
 * en low with sw high, then one on-off cycle, then en falling with sw high
 Ven ensrc 0 PWL(0 0 800n 0 801n {vdd} 10000n {vdd} 10001n 0)

@@ -103,3 +103,38 @@ Pump core row not passed while its bench held an undrawn block
 --------------------------------------------------------------
 
 The first ``signoff run signoff/bb_pump.toml`` on the drawn core passed DRC, LVS and extraction but failed ``pump_function`` with "bb_nol has no layout yet", because the ``pump`` bench drove the core through the non-overlap generator, which stays a schematic block. The bench now drives the core's two inputs from sources through 1 kohm, with a 4 ns gap at each edge as bb_nol gives at tt, so the drawn core is judged alone. bb_nol's own gap, with mismatch, is judged by the ``shifters`` bench of ``doc/crossings.rst``.
+
+Model trip deck read no logic threshold
+---------------------------------------
+
+The first ``model`` run at tt stopped in ``model/trip.sp`` with "below never falls in the rail sweep", because the deck took half of VDD from ``v(vsup)`` before any analysis had run, so the measure had no level. The deck now takes the level from ``.csparam vmid={vdd/2}``. Its rail sweep was also widened from 4.85 to 5.05 V to 4.0 to 6.0 V, after the planted comparator fault put the trip at 5.78 V, outside the first range.
+
+Model rail deck indexed a scalar
+--------------------------------
+
+``model/rail.sp`` failed on its first run because it indexed the one-point AC result as a vector and used the operating point's values after the AC analysis had replaced them. It now prints the rail's resistance from the operating point before the AC analysis, and the capacitance from the AC admittance alone.
+
+Planted comparator fault with no device model
+---------------------------------------------
+
+The first version of the comparator fault typed the tap-side input device as W=0.4 for W=4. The kit has no nfet_01v8 model bin at that width and a length of 1 um, so ngspice stopped with "could not find a valid modelname", and the fault would have been caught by a run that stops rather than by a figure. The fault now types L=10 for L=1, a tenth of the device's W/L as well. ``model/trip.sp`` on the patched copy gives a rail trip of 5.78 V at tt, and ``startup`` at tt a settled rail of 5.83 V against 5.25 V.
+
+Controller flow: clock gate held by dont_touch
+----------------------------------------------
+
+The first run of ``flow/run.sh`` stopped in clock tree synthesis with ODB-0370, because ``pump_gate`` was marked dont_touch and the tree builder must reconnect its CLK pin. Marked so, the cell had also been skipped by global_connect (ODB-0383), which left its supply pins without a net. The flow now bars dlclkp_2 and dlclkp_4 instead, so the resizer can only keep the kit's dlclkp_1, and ``flow/run.sh`` checks that ``pump_gate`` is still a dlclkp_1 in the final netlist.
+
+Controller flow: die narrower than the power straps
+---------------------------------------------------
+
+A floorplan narrower than the pitch and offset of the met4 and met5 straps failed with PDN-0185. The die is 60 by 60 um, which fits two straps each way although the cells need far less.
+
+Controller flow: files written at the root with HOME empty
+----------------------------------------------------------
+
+With HOME empty, Yosys and KLayout wrote ``/.local`` and ``/.klayout`` at the file system's root. ``flow/run.sh`` now sets HOME to a folder inside its output directory.
+
+Stretch ripple missed at ff_hot
+-------------------------------
+
+Ripple at ff_hot was 117.5 mV against the stretch row's 100 mV, with the reservoir at 450 pF. Every burst there is a single pump cycle, which lifts the rail by about 110 mV because the pump's open-circuit voltage is highest (11.2 V) and the comparator answers in about 11 ns, well inside half a clock period. A faster loop therefore cannot help, and the ripple is set by the charge of one cycle over the rail's capacitance. Two more stacked pairs of 25 pF units make the reservoir 550 pF, and ``signoff sim signoff/budboost.toml regulate --corner ff_hot`` then gave 97.5 mV with a mean of 4.993 V. The cost is 25,000 um2 more of MIM and a slower start-up, which stays well inside its 6 us.

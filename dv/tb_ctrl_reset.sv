@@ -15,6 +15,8 @@ module tb_ctrl_reset;
   int passed = 0;
   int failed = 0;
   int unknowns = 0;
+  int reset_unknowns = 0;
+  bit in_reset_watch = 1'b0;
   int low_enable_pulses = 0;
   int partial_pulses = 0;
   int pump_edges = 0;
@@ -63,6 +65,29 @@ module tb_ctrl_reset;
       $display("FAIL at %t: pump_clk = %b, pgood = %b", $realtime, pump_clk, pgood);
     end
   end
+
+  // Count unknown outputs at and after every reset
+  // Each output is sampled 1 ns after en falls and 1 ns after every clock edge, and on every change, from the
+  // first reset on.
+  task automatic count_unknowns(input string when);
+    if ($isunknown(pump_clk)) begin
+      reset_unknowns++;
+      $display("FAIL at %t: pump_clk %b %s", $realtime, pump_clk, when);
+    end
+    if ($isunknown(pgood)) begin
+      reset_unknowns++;
+      $display("FAIL at %t: pgood %b %s", $realtime, pgood, when);
+    end
+  endtask
+
+  always @(negedge en) begin
+    in_reset_watch = 1'b1;
+    #1 count_unknowns("1 ns after en falls");
+  end
+
+  always @(clk) if (in_reset_watch) #1 count_unknowns("1 ns after a clock edge");
+
+  always @(pump_clk or pgood) if (in_reset_watch) count_unknowns("on an output change");
 
   always @(posedge pump_clk) begin
     pump_edges++;
@@ -174,6 +199,7 @@ module tb_ctrl_reset;
     check(unknowns == 0, $sformatf("%0d unknown output values", unknowns));
     check(low_enable_pulses == 0, $sformatf("%0d pump pulses while en was low", low_enable_pulses));
     check(partial_pulses == 0, $sformatf("%0d pump pulses not aligned with whole clock pulses", partial_pulses));
+    $display("reset_unknowns = %0d", reset_unknowns);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "reset test failed");
     $finish;

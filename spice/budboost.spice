@@ -12,8 +12,9 @@ xdiv rail tap vss bb_div
 xcmp tap vref below vdd vss bb_cmp
 xdrv sw en load rail vdd vss bb_drv
 
-* Reservoir, 9 x 25 pF of m3_1 with 9 x 25 pF of m3_2 stacked over it
-* The m3_2 layer has its bottom plate (metal4) on the rail and its top plate on vss.
+* Reservoir, 11 x 25 pF of m3_1 with 11 x 25 pF of m3_2 stacked over it
+* The m3_2 layer has its bottom plate (metal4) on the rail and its top plate on vss. 550 pF holds a single
+* pump cycle at ff_hot under 100 mV.
 xres1 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 25 pF unit
 xres2 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
 xres3 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
@@ -23,15 +24,19 @@ xres6 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
 xres7 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
 xres8 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
 xres9 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
-xres10 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65 $ 25 pF unit, stacked
-xres11 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
-xres12 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres10 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres11 rail vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65
+xres12 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65 $ 25 pF unit, stacked
 xres13 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 xres14 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 xres15 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 xres16 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 xres17 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 xres18 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres19 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres20 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres21 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
+xres22 vss rail sky130_fd_pr__cap_mim_m3_2 W=111.65 L=111.65
 
 * Supply decoupling
 xdech1 vddh vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 2 x 25 pF holds the phase edges

@@ -1,0 +1,100 @@
+// budboost real-number model
+
+`timescale 1ns / 1ps
+
+module bb_model #(
+  parameter real STEP_NS       = 0.2,
+  parameter real PERIOD_NS     = 50.0,     // ring oscillator period
+  parameter real PUMP_VOC      = 10.0,     // open-circuit rail of the pump, V
+  parameter real PUMP_ROUT     = 6.25e3,   // pump output resistance at the ring frequency, ohm
+  parameter real TRIP          = 4.95,     // rail at which below changes, V
+  parameter real DELAY_FALL_NS = 10.0,     // below falls after the rail rises through the trip
+  parameter real DELAY_RISE_NS = 10.0,     // below rises after the rail falls through the trip
+  parameter real C_RAIL        = 470e-12,  // reservoir and every other capacitance on the rail, F
+  parameter real R_RAIL        = 880e3,    // divider and leakage from the rail, ohm
+  parameter real C_LOAD        = 20e-12,   // load switch gate, F
+  parameter real I_LOAD        = 20e-6,    // load current while the switch is on, A
+  parameter real RISE_NS       = 75.0,     // driver 10 to 90% rise into C_LOAD
+  parameter real FALL_NS       = 20.0,     // driver 90 to 10% fall
+  parameter real RAIL_START    = 0.0,
+  parameter real LOAD_START    = 0.0
+) (
+  input  logic en,
+  input  logic sw,
+  output logic clk,
+  output logic below,
+  output logic pump_clk,
+  output logic pgood
+);
+
+  real rail = RAIL_START;
+  real load = LOAD_START;
+  real switch_current = 0.0;
+  real cross_time = 0.0;
+  logic rail_low = 1'b1;
+
+  // A first-order edge covers 10 to 90% in ln(9) time constants
+  localparam real TAU_RISE = RISE_NS * 1e-9 / $ln(9.0);
+  localparam real TAU_FALL = FALL_NS * 1e-9 / $ln(9.0);
+  localparam real STEP = STEP_NS * 1e-9;
+  localparam real PERIOD = PERIOD_NS * 1e-9;
+
+  initial begin
+    clk = 1'b0;
+    below = 1'b1;
+  end
+
+  // Ring oscillator
+  // The clock rests low while en is low and finishes a high phase already started, like bb_osc.
+  always begin
+    wait (en === 1'b1);
+    #(PERIOD_NS / 2);
+    if (en === 1'b1) begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2) clk = 1'b0;
+    end
+  end
+
+  // Controller RTL
+  bb_ctrl ctrl (
+    .clk      (clk),
+    .en       (en),
+    .below    (below),
+    .pump_clk (pump_clk),
+    .pgood    (pgood)
+  );
+
+  // Pump charge per gated cycle
+  // dQ = (Voc - Vrail) / (Rout f), into the rail capacitance
+  always @(posedge pump_clk)
+    rail = rail + (PUMP_VOC - rail) * PERIOD / (PUMP_ROUT * C_RAIL);
+
+  // Rail, load node and comparator on a fixed step
+  always begin
+    #(STEP_NS);
+
+    // Driver onto the load switch gate
+    if (en === 1'b1 && sw === 1'b1) begin
+      switch_current = C_LOAD * (rail - load) / TAU_RISE;
+      load = load + (switch_current - I_LOAD) * STEP / C_LOAD;
+    end else begin
+      switch_current = 0.0;
+      load = load - load * STEP / TAU_FALL;
+    end
+
+    // Rail discharge by the divider and the driver
+    // C dV/dt = -(Vrail / Rrail + Iswitch)
+    rail = rail - (rail / R_RAIL + switch_current) * STEP / C_RAIL;
+
+    // Comparator
+    // below follows the rail one delay after it crosses the trip, and a crossing that reverses
+    // inside the delay is lost.
+    if ((rail < TRIP) != rail_low) begin
+      rail_low = (rail < TRIP);
+      cross_time = $realtime;
+    end
+    if (below !== rail_low && $realtime - cross_time >= (rail_low ? DELAY_RISE_NS : DELAY_FALL_NS))
+      below = rail_low;
+  end
+
+endmodule

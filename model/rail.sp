@@ -1,0 +1,38 @@
+budboost rail capacitance and leakage at rest
+.include ../spice/budboost.spice
+
+* Supplies, with en and sw low
+Vvddh vddh 0 {vddh}
+Vvdd vdd 0 {vdd}
+Vvref vrsrc 0 1.2
+Rvref vrsrc vref 100
+Ven en 0 0
+Vsw sw 0 0
+
+xdut vddh vdd 0 vref en sw rail load pgood budboost
+Cload load 0 20p
+Cpgood pgood 0 10f
+
+* Rail held near 5.0 V through 1 kohm, with a unit AC current into it
+Vhold hold 0 5.0
+Rhold hold rail 1k
+Iac 0 rail dc 0 ac 1
+
+.control
+op
+let v_rail = v(rail)
+let i_rail = (5.0 - v(rail)) / 1k
+if v_rail < 4.9 | i_rail <= 0
+  echo "error: rail not held near 5.0 V at rest"
+  quit 1
+end
+let r_rail_mohm = v_rail / i_rail / 1e6
+echo "r_rail_mohm = $&r_rail_mohm"
+
+* The rail's admittance at 1 MHz is 1/R + j w C
+ac lin 1 1meg 1meg
+let admittance = 1 / v(rail)
+let c_rail_pf = imag(admittance) / (2 * pi * 1meg) / 1p
+echo "c_rail_pf = $&c_rail_pf"
+.endc
+.end
