@@ -322,7 +322,7 @@ Note that the latch node ``ls`` of bb_phase is kicked 0.30 to 0.39 V below groun
 Whole circuit
 -------------
 
-S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs, and each run was also read back from its ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops.
+S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). The table gives the runs with the reservoir at 550 pF, made after it was enlarged from 450 pF. The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs, and each run was also read back from its ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops.
 
 .. list-table::
    :header-rows: 1
@@ -334,30 +334,30 @@ S2 and R6 were run as the start-up cases (the slowest ring, and the case of find
      - Verdict
    * - R6
      - ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98``
-     - t_rail 3.02 us, settled 4.994 V, lowest phase -0.114 V, residue 3.7%, gate stress 5.02 V
+     - t_rail 3.64 us, settled 4.965 V, lowest phase -0.114 V, residue 3.8%, gate stress 4.98 V
      - met
    * - S2
      - ``signoff sim benches/crossings.toml startup --corner ff_hot_passives_high --at vddh=3.0``
-     - t_rail 2.59 us, settled 5.018 V, lowest phase -0.140 V, residue 7.8%, gate stress 5.03 V
+     - t_rail 3.08 us, settled 5.008 V, lowest phase -0.140 V, residue 8.2%, gate stress 5.02 V
      - met, residue nearest its 10%
    * - P1
      - ``signoff sim signoff/budboost.toml startup --corner ff_hot --at vdd=1.62``
-     - t_rail 0.82 us, settled 4.995 V, lowest phase -0.165 V, residue 1.6%, gate stress 5.05 V
+     - t_rail 1.00 us, settled 5.018 V, lowest phase -0.166 V, residue 1.6%, gate stress 5.04 V
      - met, kept as the rows ``startup_time_fast_ring`` and ``function_fast_ring``
    * - R6
      - ``signoff sim signoff/budboost.toml regulate --corner ss_cold --at vdd=1.98``
-     - mean 4.973 V, ripple 68.2 mV, 0.361 mW, gate stress 5.01 V
+     - mean 4.967 V, ripple 56.9 mV, 0.363 mW, gate stress 5.00 V
      - met
    * - S2
      - ``signoff sim benches/crossings.toml regulate --corner ff_hot_passives_high --at vddh=3.0``
-     - mean 4.982 V, ripple 83.2 mV, 0.368 mW, gate stress 5.03 V
+     - mean 4.977 V, ripple 69.0 mV, 0.372 mW, gate stress 5.02 V
      - met
    * - P1
      - ``signoff sim signoff/budboost.toml regulate --corner ff_hot --at vdd=1.62``
-     - mean 5.000 V, ripple 110.0 mV, 0.360 mW, gate stress 5.06 V
+     - mean 4.991 V, ripple 89.8 mV, 0.361 mW, gate stress 5.04 V
      - met
 
-``signoff sim signoff/budboost.toml startup --corner ss_cold`` gave a t_rail of 3.22 us and ``regulate --corner ff_hot`` a ripple of 117.5 mV on the same netlists, so no crossing is slower to start or has more ripple than those corners. Every burst in ``regulate`` was a single pump cycle, and no pump cycle was dropped. The residue of phase A in start-up at S2 is the thinnest phase margin of all the runs.
+In the CI run on commit 9522015, ``startup`` at ss_cold gave a t_rail of 3.84 us and ``regulate`` at ff_hot a ripple of 97.5 mV on the same netlists, so no crossing is slower to start or has more ripple than those corners. Every burst in ``regulate`` was a single pump cycle, and no pump cycle was dropped. The residue of phase A in start-up at S2 is the thinnest phase margin of all the runs.
 
 The first round of these runs, on the schematic pump with a 2 ns step limit, showed the flips of review finding R9 at ``reltol=1e-4``. In ``startup`` at P1 ``release_sync``, ``release_meta`` and ``below_sample`` flipped together at 3.978 us with the clock low, and in ``regulate`` at S2 ``below_sample`` rose at 1.374 us with the clock low, so one burst started a clock early. That round led to the 0.5 ns step limit and to the post-script's check of every flop, and its figures are superseded by the table above.
 

@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - Once the pump is extracted, a slip in ``spice/bb_pump.spice`` alone is seen only by LVS, and a flying capacitor drawn at half size moves ``rail_error`` and start-up too little to fail a row, so such a fault check fails.
      - major
      - The second circuit fault changes a simulated block and a parameter that the model takes (the comparator's trip, for example), and fails a row by value at one corner.
-     - Pending with the model (``fault_model`` in ``signoff/pending``).
+     - ``tests/faults/cmp_pair_length.patch``: the comparator's tap-side input device typed L=10 for L=1 moves the model's trip to 5.78 V at tt and fails ``function_tt``.
    * - R12
      - The pump schematic modelled each deep n-well with a ``diode_ps2dn`` instance, which the kit's Magic technology extracts only from the photodiode layer, so LVS would find four schematic devices with no layout.
      - major
@@ -86,11 +86,11 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - A command bench's netlist holds only the cells named in its ``cell``, so a ``regulate`` run inside the model bench would stop on the controller's kit cells.
      - minor
      - The model bench's ``cell`` list names the blocks and the controller's kit cells.
-     - Pending with the model (``model`` in ``signoff/pending``).
+     - The ``model`` bench at tt, ss_cold and ff_hot.
    * - R15
      - ``res`` and ``cap`` are corner keys that ``--at`` cannot set, and a corner added to ``signoff/budboost.toml`` would join every locked row.
      - minor
      - The passives crossings run from a configuration of the project's own outside ``signoff/``, and are recorded in ``doc/crossings.rst``.
      - ``doc/crossings.rst``.
 
-The start-up crossing of R6 was run outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V). With the drawn pump core extracted, every other block on its schematic and the 0.5 ns step limit of R9, it gave a ``t_rail`` of 3.02 us, inside the 5 us that the review asked for, and a settled rail of 4.994 V. The slowest ring of all the runs is not at that crossing but at ff and 105 C with resistors and capacitors high and VDD at 1.98 V (12.55 MHz, ``doc/crossings.rst``).
+The start-up crossing of R6 was run outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V). With the drawn pump core extracted, every other block on its schematic and the 0.5 ns step limit of R9, it gave a ``t_rail`` of 3.02 us, inside the 5 us that the review asked for, and a settled rail of 4.994 V. With the reservoir at 550 pF the same run gave 3.64 us and 4.965 V. The slowest ring of all the runs is not at that crossing but at ff and 105 C with resistors and capacitors high and VDD at 1.98 V (12.55 MHz, ``doc/crossings.rst``).
