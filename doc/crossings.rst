@@ -322,7 +322,7 @@ Note that the latch node ``ls`` of bb_phase is kicked 0.30 to 0.39 V below groun
 Whole circuit
 -------------
 
-S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). The table gives the runs with the reservoir at 550 pF, made after it was enlarged from 450 pF. The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs, and each run was also read back from its ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops.
+S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). The table gives the runs with the reservoir at 550 pF, made after it was enlarged from 450 pF. The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs. The first round at 450 pF was also read back from each ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops. The runs at 550 pF were checked by that post-script and scanned for every node below -0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +365,4 @@ The waveforms also showed two things that the figures do not:
 
 - ``phase_b`` rises 0.15 to 0.35 V above VDD for about a nanosecond at the start of every fall, while the gate of path B's pull-up rises to VDDH. The drain of that pull-up is then forward biased to its body.
 - ``below`` rises to about 1 V while the supplies ramp and falls near 60 ns. The measurement counts trips only after the controller's release, so this glitch is no longer taken as the first trip.
+- The scan of the runs at 550 pF found the gap-delay nodes of bb_nol (``da1``, ``db1``, ``da3``, ``db3``) 0.38 to 0.68 V below ground and the latch node ``lsb`` of both phase paths 0.51 to 0.61 V below ground at every edge, in every run. Both stand unmended in ``signoff/pending`` (``nol_delay_kick``, ``phase_latch_kick``).

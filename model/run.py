@@ -46,6 +46,7 @@ def make_deck(bench, header, netlist, params=None):
     if netlist:
         deck.append(f".include {netlist}")
     folder = os.path.dirname(os.path.abspath(bench))
+    replaced = set()
     for line in lines[1:]:
         words = line.split()
         if words and words[0].lower() == ".include":
@@ -56,7 +57,13 @@ def make_deck(bench, header, netlist, params=None):
             name = line.split(None, 1)[1].split("=", 1)[0].strip()
             if name in params:
                 line = f".param {name}={params[name]:.6g}"
+                replaced.add(name)
         deck.append(line)
+
+    # Fail on a parameter that the bench does not define, which would otherwise keep its own value
+    missing = sorted(set(params) - replaced)
+    if missing:
+        raise RunError(f"{bench} has no .param {', '.join(missing)}")
     return "\n".join(deck) + "\n"
 
 

@@ -52,6 +52,13 @@ def test_deck_takes_corner_and_drops_block_copies(tmp_path):
     assert ".param gap=4n" in lines
 
 
+def test_deck_without_the_parameter_fails(tmp_path):
+    bench = tmp_path / "block.sp"
+    bench.write_text("Block bench\n.param gap=4n\n.end\n")
+    with pytest.raises(model_run.RunError, match="no .param fclk"):
+        model_run.make_deck(str(bench), "/h/header.spice", "/h/cells.spice", {"fclk": 14.5e6})
+
+
 # Records
 
 def test_record_reads_known_values(tmp_path):

@@ -130,7 +130,7 @@ The drawn pump core, 253 by 297 um, from `layout/bb_pump.py` (`make doc/bb_pump_
 These stand in `signoff/pending`. None of them is a row of the specification.
 
 - The comparator's delay and the phase margin at two passives crossings (ff, 105 C, resistors and capacitors high) are met, but they cannot be rows, because `--at` cannot set the resistor and capacitor corners. They run outside CI from `benches/crossings.toml`, and `doc/crossings.rst` gives their figures.
-- In `regulate` at ff_hot the gap-delay nodes of bb_nol swing 0.68 V below ground and 0.45 V above VDD at every edge, and the latch nodes of the pump's level shifters 0.53 V below ground. The drain junctions there are forward biased for about a nanosecond at every edge. This has not been mended.
+- In every whole-circuit run the gap-delay nodes of bb_nol fall 0.38 to 0.68 V below ground at every edge (and rise 0.45 V above VDD at ff_hot), and the latch nodes of the pump's level shifters fall 0.51 to 0.61 V below ground. The drain junctions there are forward biased for about a nanosecond at every edge. This has not been mended.
 
 ## Using budboost
 
