@@ -115,7 +115,7 @@ Model rail deck indexed a scalar
 ``model/rail.sp`` failed on its first run because it indexed the one-point AC result as a vector and used the operating point's values after the AC analysis had replaced them. It now prints the rail's resistance from the operating point before the AC analysis, and the capacitance from the AC admittance alone.
 
 Model record with repeated time stamps
--------------------------------------
+--------------------------------------
 
 The first 1 ms record of the model printed time with four significant digits, so past 100 us neighbouring rows carried the same time and the plot script read the record as out of order. ``model/tb_model.sv`` now prints eight significant digits. The testbench also raised ``en`` at 50.0 ns, on the model's 0.2 ns step, so that with the default 50 ns period a clock edge could fall at the same instant as a comparator update, and which of the two the sample flop saw depended on the simulator's event order. ``en`` now rises at 50.1 ns.
 
