@@ -5,9 +5,15 @@ KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONFIG := signoff/budboost.toml
 export TMPDIR := /tmp
 
-.PHONY: all ctrl layout test logic tt signoff clean plots flow record
+.PHONY: all setup ctrl layout test logic tt signoff clean plots flow record
+
+PYTHON_PACKAGES := numpy pytest klayout matplotlib
 
 all: ctrl layout
+
+# Install the Python packages that the scripts and tests import
+setup:
+	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 
 # Synthesise the controller to kit cells as SPICE
 ctrl: build/bb_ctrl.spice
@@ -27,7 +33,7 @@ flow:
 	bash flow/run.sh build/flow
 
 # Unit tests and the controller reset test
-test: ctrl
+test: setup ctrl
 	python3 -m pytest -v tests
 	mkdir -p build/dv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/dv/tb_ctrl_reset.vvp dv/tb_ctrl_reset.sv rtl/bb_ctrl.sv \
@@ -39,7 +45,7 @@ logic:
 	bash dv/logic.sh
 
 # Whole circuit at the typical corner
-tt: ctrl layout
+tt: setup ctrl layout
 	signoff sim $(CONFIG) startup --corner tt
 
 # Every sign-off configuration
@@ -50,9 +56,9 @@ clean:
 	rm -rf build
 
 # Pump core layout, redrawn every time because the script is quick
-layout:
+layout: setup
 	mkdir -p build/gds
-	$${PYTHON_EXE:-python3} layout/bb_pump.py build/gds/bb_pump.gds
+	python3 layout/bb_pump.py build/gds/bb_pump.gds
 
 # Picture of the pump core layout
 doc/bb_pump_layout.png: layout layout/plot.py

@@ -1,15 +1,16 @@
 * budboost regulation with the switch on
 .include ../spice/budboost.spice
 .include supplies.sp
+.include others_off.sp
 
-* Enable and switch rise with the supplies, load charged
+* Enable and output 0 rise with the supplies, load charged
 ven en_s 0 pwl(0 0 100n {vdd})
 ren en_s en 1k
-vsw sw_s 0 pwl(0 0 100n {vdd})
-rsw sw_s sw 1k
-iload load 0 20u
+vsw0 sw0_s 0 pwl(0 0 100n {vdd})
+rsw0 sw0_s sw0 1k
+iload0 load0 0 20u
 .include threshold.sp
-.ic v(load)=4.95
+.ic v(load0)=4.95
 
 .tran 0.5n 6u 0 0.5n uic
 

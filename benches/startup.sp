@@ -1,12 +1,13 @@
 * budboost start-up from zero
 .include ../spice/budboost.spice
 .include supplies.sp
+.include others_off.sp
 
-* Enable at 200 ns, switch held off
+* Enable at 200 ns, output 0 held off
 ven en_s 0 pwl(0 0 200n 0 201n {vdd})
 ren en_s en 1k
-vsw sw_s 0 0
-rsw sw_s sw 1k
+vsw0 sw0_s 0 0
+rsw0 sw0_s sw0 1k
 
 .tran 0.5n 8u 0 0.5n uic
 

@@ -9,7 +9,11 @@ rvdd vdd_s vdd 1
 vvref vref_s 0 pwl(0 0 {tramp} 1.2)
 rvref vref_s vref 100
 
-* Device under test
-xdut vddh vdd 0 vref en sw rail load pgood budboost
+* Device under test, every output with its load switch gate
+xdut vddh vdd 0 vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
 cpgood pgood 0 10f
-cload load 0 20p
+cload0 load0 0 20p
+cload1 load1 0 20p
+cload2 load2 0 20p
+cload3 load3 0 20p
+cload4 load4 0 20p

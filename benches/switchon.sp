@@ -1,15 +1,16 @@
 * budboost switch-on in regulation
 .include ../spice/budboost.spice
 .include supplies.sp
+.include others_off.sp
 
 * Enable rises with the supplies
 ven en_s 0 pwl(0 0 100n {vdd})
 ren en_s en 1k
 
-* Switch on from 1 us to 7.5 us, load current with it
-vsw sw_s 0 pwl(0 0 1u 0 1.001u {vdd} 7.5u {vdd} 7.501u 0)
-rsw sw_s sw 1k
-iload load 0 pwl(0 0 1u 0 1.001u 20u 7.5u 20u 7.501u 0)
+* Output 0 on from 1 us to 7.5 us, load current with it
+vsw0 sw0_s 0 pwl(0 0 1u 0 1.001u {vdd} 7.5u {vdd} 7.501u 0)
+rsw0 sw0_s sw0 1k
+iload0 load0 0 pwl(0 0 1u 0 1.001u 20u 7.5u 20u 7.501u 0)
 .include threshold.sp
 
 .tran 0.5n 8u 0 0.5n uic

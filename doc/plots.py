@@ -152,7 +152,7 @@ def plot_ripple(runs, out):
 
 def plot_switchon(runs, out):
     vectors, folder, raw = load_run(runs, "switchon", "tt")
-    time, rail, load, sw, en = pick(vectors, raw, "time", "v(rail)", "v(load)", "v(sw)", "v(en)")
+    time, rail, load, sw, en = pick(vectors, raw, "time", "v(rail)", "v(load0)", "v(sw0)", "v(en)")
 
     # Take the band and the times from the bench's own figures
     try:

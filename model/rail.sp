@@ -1,16 +1,24 @@
 budboost rail capacitance and leakage at rest
 .include ../spice/budboost.spice
 
-* Supplies, with en and sw low
+* Supplies, with en and every output command low
 Vvddh vddh 0 {vddh}
 Vvdd vdd 0 {vdd}
 Vvref vrsrc 0 1.2
 Rvref vrsrc vref 100
 Ven en 0 0
-Vsw sw 0 0
+Vsw0 sw0 0 0
+Vsw1 sw1 0 0
+Vsw2 sw2 0 0
+Vsw3 sw3 0 0
+Vsw4 sw4 0 0
 
-xdut vddh vdd 0 vref en sw rail load pgood budboost
-Cload load 0 20p
+xdut vddh vdd 0 vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
+Cload0 load0 0 20p
+Cload1 load1 0 20p
+Cload2 load2 0 20p
+Cload3 load3 0 20p
+Cload4 load4 0 20p
 Cpgood pgood 0 10f
 
 * Rail held near 5.0 V through 1 kohm, with a unit AC current into it

@@ -1,7 +1,7 @@
 * budboost top level
 .include ../build/bb_ctrl.spice
 
-.subckt budboost vddh vdd vss vref en sw rail load pgood
+.subckt budboost vddh vdd vss vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood
 
 * Blocks
 xosc en vref clk vdd vss bb_osc
@@ -10,7 +10,13 @@ xnol pump_clk na nb vdd vss bb_nol
 xpump na nb rail vddh vdd vss bb_pump
 xdiv rail tap vss bb_div
 xcmp tap vref below vdd vss bb_cmp
-xdrv sw en load rail vdd vss bb_drv
+
+* Load drivers, one for each output
+xdrv0 sw0 en load0 rail vdd vss bb_drv
+xdrv1 sw1 en load1 rail vdd vss bb_drv
+xdrv2 sw2 en load2 rail vdd vss bb_drv
+xdrv3 sw3 en load3 rail vdd vss bb_drv
+xdrv4 sw4 en load4 rail vdd vss bb_drv
 
 * Reservoir, 11 x 25 pF of m3_1 with 11 x 25 pF of m3_2 stacked over it
 * The m3_2 layer has its bottom plate (metal4) on the rail and its top plate on vss. 550 pF holds a single
@@ -45,8 +51,12 @@ xdecl1 vdd vss sky130_fd_pr__cap_mim_m3_1 W=111.65 L=111.65 $ 25 pF for path B a
 xdecl2 vdd vss sky130_fd_pr__cap_mim_m3_1 W=79.0 L=79.0 $ 12.5 pF
 
 * Wire load estimates
-cw_rail rail vss 0.6p $ rail across the reservoir and to the driver
-cw_load load vss 0.1p
+cw_rail rail vss 1.0p $ rail across the reservoir and to the five drivers
+cw_load0 load0 vss 0.1p
+cw_load1 load1 vss 0.1p
+cw_load2 load2 vss 0.1p
+cw_load3 load3 vss 0.1p
+cw_load4 load4 vss 0.1p
 cw_clk clk vss 10f
 cw_pump_clk pump_clk vss 20f
 cw_below below vss 5f

@@ -196,7 +196,7 @@ def switchon_vectors(step, phase):
     # Load follows the rail through a 50 ns rise
     load = np.where(on & (time < 7.5e-6), rail * np.clip((time - 1e-6) / 50e-9, 0, 1), 0.0)
     power = np.where(below > 0, 2e-3, 0.5e-3)
-    vectors = {"time": time, "v(rail)": rail, "v(en)": en, "v(sw)": sw, "v(load)": load,
+    vectors = {"time": time, "v(rail)": rail, "v(en)": en, "v(sw0)": sw, "v(load0)": load,
                "v(xdut.below)": below, "v(xdut.clk)": clock, "ptot": power, "v(vdd)": supply(time)}
     return controller(vectors, release=50e-9), edges
 
@@ -374,6 +374,7 @@ def test_garbled_raw_fails(tmp_path):
 
 def test_command_line_known_answer(tmp_path, capsys):
     vectors = regulate_vectors(0.3e-6)
+    vectors["v(vddh)"] = np.full_like(vectors["time"], VDDH)
     write_raw(tmp_path / "run.raw", vectors)
     (tmp_path / "run.sp").write_text("* deck\nxm1 rail v(en) 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n".replace("v(en)", "en"))
     assert measure.main(["regulate", "--dir", str(tmp_path)]) == 0
@@ -381,3 +382,4 @@ def test_command_line_known_answer(tmp_path, capsys):
     print(out)
     assert "rail_mean = 5" in out
     assert "gate_stress = " in out
+    assert "junction_forward = 0.0000" in out

@@ -88,3 +88,74 @@ def test_garbled_and_missing_raw_fail(tmp_path):
 
 def test_command_line_fails_without_run(tmp_path):
     assert stress.main(["--dir", str(tmp_path)]) == 1
+
+
+JUNCTION = os.path.join(CASES, "stress", "junction.sp")
+
+
+def junction_vectors(**changes):
+    # Supplies reach their final values at the third sample, so the first two are not judged
+    base = {
+        "time": [0.0, 1.0, 2.0, 3.0, 4.0, 5.0],
+        "v(vdd)": [0.0, 1.0, 1.8, 1.8, 1.8, 1.8],
+        "v(vddh)": [0.0, 2.0, 3.3, 3.3, 3.3, 3.3],
+        "v(a)": [0.0, -0.9, 0.0, -0.45, 0.0, 1.8],
+        "v(b)": [0.0, 2.5, 1.8, 1.8, 2.15, 0.0],
+        "v(g)": [0.0, 0.0, 1.8, 0.0, 1.8, 0.0],
+        "v(n1)": [0.0, 0.0, 2.5, 2.5, 2.5, 2.5],
+        "v(c)": [0.0, 0.0, 0.0, -0.8, 0.0, 0.0],
+        "v(well)": [0.0, 0.0, 0.0, -0.8, 0.0, 0.0],
+        "v(y)": [0.0, 0.0, 1.8, 2.12, 1.8, 1.8],
+    }
+    base.update(changes)
+    return {name: np.array(value, dtype=float) for name, value in base.items()}
+
+
+def junctions(vectors):
+    subckts, top = stress.split_subckts(stress.logical_lines(JUNCTION, KIT))
+    return stress.junction_forward(stress.flatten(subckts, top, detail=True), vectors)
+
+
+def test_junction_known_nmos_and_pmos():
+    judged, own, cells = junctions(junction_vectors())
+    print("judged", judged, "own", own, "cells", cells)
+    assert judged == 4
+    assert own[0] == pytest.approx(0.45)
+    assert own[1:3] == ("xn", "a")
+    assert own[3] == pytest.approx(3.0)
+    assert cells[0] == pytest.approx(0.32)
+    assert cells[1:3] == ("xcell.x1", "y")
+
+
+@pytest.mark.parametrize("nmos, pmos, device", [(0.45, 0.35, "xn"), (0.2, 0.5, "xp")])
+def test_junction_worst_in_either_order(nmos, pmos, device):
+    vectors = junction_vectors(**{"v(a)": [0.0, 0.0, 0.0, -nmos, 0.0, 0.0],
+                                  "v(b)": [0.0, 0.0, 1.8, 1.8, 1.8 + pmos, 0.0]})
+    _, own, _ = junctions(vectors)
+    print(nmos, pmos, own)
+    assert own[0] == pytest.approx(max(nmos, pmos))
+    assert own[1] == device
+
+
+def test_junction_ignores_ramp_transfer_and_other_wells():
+    # a at -0.9 V during the ramp, the transfer device's source below its body and xw in its own well
+    vectors = junction_vectors(**{"v(a)": [0.0, -0.9, 0.0, 0.0, 0.0, 0.0], "v(b)": [0.0] * 6,
+                                  "v(n1)": [0.0, 0.0, 2.5, 1.0, 2.5, 2.5]})
+    _, own, _ = junctions(vectors)
+    assert own == (0.0, "", "", 2.0)
+
+
+def test_junction_missing_node_fails():
+    broken = junction_vectors()
+    del broken["v(b)"]
+    with pytest.raises(stress.StressError, match="node b"):
+        junctions(broken)
+
+
+def test_junction_supply_missing_or_down_fails():
+    broken = junction_vectors()
+    del broken["v(vddh)"]
+    with pytest.raises(stress.StressError, match="vddh"):
+        junctions(broken)
+    with pytest.raises(stress.StressError, match="supply vdd"):
+        junctions(junction_vectors(**{"v(vdd)": [0.0] * 6}))

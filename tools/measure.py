@@ -218,9 +218,9 @@ class Run:
 
     NAMES = {
         "rail": "v(rail)",
-        "load": "v(load)",
+        "load": "v(load0)",
         "en": "v(en)",
-        "sw": "v(sw)",
+        "sw": "v(sw0)",
         "below": "v(xdut.below)",
         "clock": "v(xdut.clk)",
         "pump_clock": "v(xdut.pump_clk)",
@@ -374,6 +374,7 @@ def main(argv=None):
         if args.bench in STRESS_BENCHES:
             kit_root = os.path.realpath(os.environ.get("PDK_ROOT", "/opt/pdk"))
             count, worst = stress.deck_stress(os.path.join(args.dir, args.deck), vectors, kit_root)
+            junctions = stress.deck_junctions(os.path.join(args.dir, args.deck), vectors, kit_root)
     except (MeasureError, stress.StressError) as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
@@ -382,6 +383,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if args.bench in STRESS_BENCHES:
         stress.report(count, worst)
+        stress.report_junctions(*junctions)
     return 0
 
 

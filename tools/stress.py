@@ -8,9 +8,15 @@ import sys
 
 import numpy as np
 
-KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+KIT_MOS = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_\w+$")
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
+KIT_CELL = re.compile(r"^sky130_fd_sc_\w+$")
 GROUND = {"0", "gnd", "vss!"}
+
+# Nets of the bench that bias a body, and the supplies that must be up before junctions are judged
+BODY_NETS = ("0", "vdd", "vddh", "rail")
+SUPPLY_NETS = ("vdd", "vddh")
+SUPPLY_BAND = 0.05
 
 
 class StressError(Exception):
@@ -106,8 +112,11 @@ def instance_parts(line):
     return words[0], words[1:-1], words[-1]
 
 
-def flatten(subckts, lines, prefix="", nodes=None):
-    """Return (instance path, [d, g, s, b]) for every MOS in the deck."""
+def flatten(subckts, lines, prefix="", nodes=None, detail=False, in_cell=False):
+    """Return (instance path, [d, g, s, b]) for every MOS in the deck.
+
+    With detail, each entry also carries the device's model and whether it lies inside a kit cell.
+    """
     nodes = nodes or {}
 
     def net(name):
@@ -127,13 +136,15 @@ def flatten(subckts, lines, prefix="", nodes=None):
             if KIT_MOS.match(model):
                 if len(pins) != 4:
                     raise StressError(f"MOS {prefix}{name} has {len(pins)} pins")
-                devices.append((prefix + name, [net(p) for p in pins]))
+                entry = (prefix + name, [net(p) for p in pins])
+                devices.append(entry + (model, in_cell) if detail else entry)
             elif model in subckts:
                 ports, body = subckts[model]
                 if len(ports) != len(pins):
                     raise StressError(f"{prefix}{name}: {len(pins)} pins for {model} of {len(ports)}")
                 inner = {port: net(pin) for port, pin in zip(ports, pins)}
-                devices.extend(flatten(subckts, body, prefix + name + ".", inner))
+                devices.extend(flatten(subckts, body, prefix + name + ".", inner, detail,
+                                       in_cell or bool(KIT_CELL.match(model))))
             elif KIT_DEVICE.match(model):
                 continue
             else:
@@ -142,7 +153,8 @@ def flatten(subckts, lines, prefix="", nodes=None):
             words = line.split()
             if len(words) < 6:
                 raise StressError(f"cannot read MOS line: {line}")
-            devices.append((prefix + words[0], [net(p) for p in words[1:5]]))
+            entry = (prefix + words[0], [net(p) for p in words[1:5]])
+            devices.append(entry + (words[5], in_cell) if detail else entry)
     return devices
 
 
@@ -241,6 +253,72 @@ def stress(devices, vectors):
     return worst_gate, worst_drain
 
 
+def supplies_up(vectors, supplies=SUPPLY_NETS):
+    """First sample from which every supply stays within 5% of its final value."""
+    length = len(vectors.get("time", []))
+    if length == 0:
+        raise StressError("raw file has no time vector")
+    start = 0
+    for name in supplies:
+        value = node_voltage(vectors, name, length)
+        final = value[-1]
+        if final <= 0:
+            raise StressError(f"supply {name} ends at {final:.3g} V")
+        outside = np.nonzero(np.abs(value - final) > SUPPLY_BAND * final)[0]
+        if outside.size:
+            start = max(start, int(outside[-1]) + 1)
+    if start >= length:
+        raise StressError("the supplies never settle within 5% of their final values")
+    return start
+
+
+def junction_forward(devices, vectors, body_nets=BODY_NETS, supplies=SUPPLY_NETS):
+    """Largest forward bias of a drain or source junction, over devices and over kit cells apart.
+
+    devices come from flatten(..., detail=True). Only a MOS whose body is one of body_nets counts, and not
+    one whose body is tied to its own gate (a diode-connected transfer device in its own well). An nMOS
+    junction is forward-biased by body less terminal, a pMOS junction by terminal less body. Each worst is
+    (volts, device, terminal net, time) and reads 0 V where no junction is forward-biased.
+    """
+    if not devices:
+        raise StressError("no MOS device in the netlist")
+    start = supplies_up(vectors, supplies)
+    length = len(vectors["time"])
+    time = vectors["time"][start:]
+    worst = {False: (0.0, "", "", float(time[0])), True: (0.0, "", "", float(time[0]))}
+    judged = 0
+    for name, (drain, gate, source, body), model, in_cell in devices:
+        if body not in body_nets or body == gate:
+            continue
+        judged += 1
+        sign = 1.0 if "nfet" in model else -1.0
+        vb = node_voltage(vectors, body, length)[start:]
+        for terminal in (drain, source):
+            if terminal == body:
+                continue
+            forward = sign * (vb - node_voltage(vectors, terminal, length)[start:])
+            index = int(np.argmax(forward))
+            if forward[index] > worst[in_cell][0]:
+                worst[in_cell] = (float(forward[index]), name, terminal, float(time[index]))
+    if judged == 0:
+        raise StressError("no MOS with its body on a supply net")
+    return judged, worst[False], worst[True]
+
+
+def deck_junctions(deck, vectors, kit_root):
+    """Junction forward bias of every MOS that a deck instantiates, from the run's vectors."""
+    subckts, top = split_subckts(logical_lines(deck, kit_root))
+    return junction_forward(flatten(subckts, top, detail=True), vectors)
+
+
+def report_junctions(judged, own, cells):
+    for label, (volts, name, terminal, when) in (("junction_forward", own), ("junction_forward_cells", cells)):
+        where = f"{name} at {terminal}, {when * 1e6:.4f} us" if name else "none forward-biased"
+        print(f"{label} over {judged} MOS devices with a supply body: {where}")
+    print(f"junction_forward = {own[0]:.4f}")
+    print(f"junction_forward_cells = {cells[0]:.4f}")
+
+
 def deck_stress(deck, vectors, kit_root):
     """Stress of every MOS that a deck instantiates, from the run's vectors."""
     subckts, top = split_subckts(logical_lines(deck, kit_root))
@@ -268,10 +346,12 @@ def main(argv=None):
     try:
         vectors = read_raw(os.path.join(args.dir, args.raw))
         count, worst = deck_stress(os.path.join(args.dir, args.deck), vectors, kit_root)
+        junctions = deck_junctions(os.path.join(args.dir, args.deck), vectors, kit_root)
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     report(count, worst)
+    report_junctions(*junctions)
     return 0
 
 
