@@ -76,7 +76,7 @@ record: ctrl layout
 PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) benches/supplies.sp \
 	benches/threshold.sp tools/measure.py tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
 
-plots: build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp record
+plots: setup build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp record
 	python3 doc/plots.py --runs build/plots --out doc
 
 build/plots/startup_tt.stamp: benches/startup.sp $(PLOT_INPUTS) | layout
