@@ -23,7 +23,7 @@ Cload load 0 20p
 Isink load 0 PWL(0 0 1000n 0 1001n 20u 6000n 20u 6001n 0 9000n 0 9001n 20u 10000n 20u 10001n 0)
 
 .tran 0.2n 10500n
-.save v(load) v(rail) v(sw) v(en) i(Vrail) i(Vvdd)
+.save v(load) v(rail) v(sw) v(en) v(vdd) i(Vrail) i(Vvdd) v(x1.gate_a) v(x1.gate_b)
 
 .control
 run
@@ -78,6 +78,18 @@ if load_en_low < 0 or load_en_fall < 0
   quit 1
 end
 
+* NAND outputs above vdd, where their pull-up drains are forward-biased
+let over_a = v(x1.gate_a) - v(vdd)
+let over_b = v(x1.gate_b) - v(vdd)
+let over_a_max = -9
+let over_b_max = -9
+meas tran over_a_max max over_a from=10n to=10500n
+meas tran over_b_max max over_b from=10n to=10500n
+if over_a_max < -1 or over_b_max < -1
+  echo "error: NAND outputs not measured"
+  quit 1
+end
+
 let t_rise_ns = (t90r - t10r) / 1n
 let t_fall_ns = (t10f - t90f) / 1n
 let i_rail_static_on_ua = (i_on - 20u) / 1u
@@ -93,5 +105,7 @@ echo "i_rail_static_on_ua = $&i_rail_static_on_ua"
 echo "i_rail_static_off_ua = $&i_rail_static_off_ua"
 echo "load_with_en_low = $&load_with_en_low"
 echo "load_after_en_fall = $&load_after_en_fall"
+let nand_over_vdd = max(over_a_max, over_b_max)
+echo "nand_over_vdd = $&nand_over_vdd"
 .endc
 .end

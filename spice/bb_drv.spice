@@ -25,6 +25,12 @@ XM14 gate_b gate_a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 XM15 gate_b gate_a overlap_b vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM16 overlap_b on vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* Hold capacitors on the NAND outputs
+* The two pull-ups of each NAND turn off before its slow nMOS stack takes over, and their channel charge and
+* overlap lifted gate_a and gate_b 0.35 V above vdd. 17 fF on each node keeps that near 0.15 V.
+XM25 vss gate_a vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverted, so at full value, while the node is high
+XM26 vss gate_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Level shifter to the rail
 XM17 shift_b gate_a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3x the latch pfet at ss_cold, 1.62 V gate drive
 XM18 shift gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

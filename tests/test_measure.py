@@ -383,3 +383,200 @@ def test_command_line_known_answer(tmp_path, capsys):
     assert "rail_mean = 5" in out
     assert "gate_stress = " in out
     assert "junction_forward = 0.0000" in out
+
+
+# Five outputs
+# Bursts of 0.2 us every 0.5 us from 0.1 us; the rail sits at 4.95 V for the first 0.1 us of each burst, so
+# the first pump edge sees 4.95 V and the peak is 5.05 V, a prior mean of 5.0 V.
+OTHERS_ON, FIRST_ON, ALL_OFF, ALL_ON = 0.5e-6, 3.0e-6, 5.0e-6, 5.5e-6
+# Each recovery ends as a burst ends, so the trip that ends it starts a whole skip period
+RECOVERIES = {OTHERS_ON: (0.6, 1.3e-6), FIRST_ON: (0.5, 1.3e-6), ALL_ON: (0.8, 1.8e-6)}
+FAST_SLOPE = 0.05e9
+FALL_TIME = 50e-9
+
+
+def output_commands(time):
+    """Output 0 on at 3 us, outputs 1 to 4 on at 0.5 us, all five off at 5 us and on again at 5.5 us."""
+    on0 = ((time >= FIRST_ON) & (time < ALL_OFF)) | (time >= ALL_ON)
+    others = ((time >= OTHERS_ON) & (time < ALL_OFF)) | (time >= ALL_ON)
+    return [on0] + [others] * 4
+
+
+def output_rail(time):
+    phase = (time - 0.1e-6) % 0.5e-6
+    rail = np.where(phase < 0.1e-6, 4.95, 4.95 + (phase - 0.1e-6) / 0.1e-6 * 0.1)
+    rail = np.where(phase >= 0.2e-6, 5.05 - (phase - 0.2e-6) / 0.3e-6 * 0.1, rail)
+    below = np.where(phase < 0.2e-6, LOGIC, 0.0)
+
+    # Each switch-on drops the rail by its deficit, which the pump takes back linearly
+    for start, (deficit, length) in RECOVERIES.items():
+        inside = (time >= start) & (time < start + length)
+        rail = np.where(inside, 5.0 - deficit * (1 - (time - start) / length), rail)
+        below = np.where(inside, LOGIC, below)
+    return rail, below
+
+
+def output_load(time, rail, command, slope):
+    """Load ramping at slope up to the rail while on, falling to 0 V in 50 ns when off."""
+    load = np.zeros_like(time)
+    edges = np.nonzero(np.diff(command.astype(int)))[0] + 1
+    bounds = np.concatenate(([0], edges, [time.size]))
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        span = slice(first, last)
+        since = time[span] - time[first]
+        if command[first]:
+            load[span] = np.minimum(slope * since, rail[span])
+        elif first > 0:
+            load[span] = np.clip(rail[first] * (1 - since / FALL_TIME), 0.0, None)
+    return load
+
+
+def outputs_vectors(slopes=None, base_power=1e-3):
+    time, clock = base(10e-6)
+    slopes = slopes or [FAST_SLOPE] * 5
+    rail, below = output_rail(time)
+    vectors = {"time": time, "v(rail)": rail, "v(en)": np.full_like(time, LOGIC), "v(xdut.below)": below,
+               "v(xdut.clk)": clock, "ptot": base_power + np.where(below > 0, 2e-3, 0.0), "v(vdd)": supply(time)}
+    for index, command in enumerate(output_commands(time)):
+        vectors[f"v(sw{index})"] = np.where(command, LOGIC, 0.0)
+        vectors[f"v(load{index})"] = output_load(time, rail, command, slopes[index])
+    return controller(vectors, release=50e-9)
+
+
+def bump(vectors, index, when, height):
+    """Triangle of 10 ns on one load."""
+    time = vectors["time"]
+    name = f"v(load{index})"
+    vectors[name] = vectors[name] + height * np.clip(1 - np.abs(time - when) / 5e-9, 0.0, None)
+    return vectors
+
+
+def test_outputs_known_answers():
+    figures = measure.measure("outputs", outputs_vectors())
+    print(figures)
+    assert figures["prior_mean0"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["prior_mean5"] == pytest.approx(5.0, abs=1e-3)
+    # Back in the 0.15 V band once the deficit has shrunk to 0.15 V
+    assert figures["t_recover0"] == pytest.approx((1 - 0.15 / 0.5) * 1.3, abs=2e-3)
+    assert figures["t_recover5"] == pytest.approx((1 - 0.15 / 0.8) * 1.8, abs=2e-3)
+    # 10 to 90% of the load 1 us after its command, which then follows the recovering rail
+    high = 5.0 - 0.5 * (1 - 1.0 / 1.3)
+    assert figures["t_rise0"] == pytest.approx(0.8 * high / FAST_SLOPE * 1e9, abs=0.5)
+    # Fast loads follow the rail, which passes 4.5 V at 0.675 us
+    assert figures["t_rise5_max"] == pytest.approx(675.0, abs=1.5)
+    assert figures["off_max"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["wrong_outputs"] == 0
+
+
+@pytest.mark.parametrize("slow, other", [(1, 3), (3, 1)])
+def test_outputs_slowest_rise_is_taken(slow, other):
+    slopes = [FAST_SLOPE] * 5
+    slopes[slow] = 4.5 / 900e-9
+    slopes[other] = 4.5 / 820e-9
+    figures = measure.measure("outputs", outputs_vectors(slopes))
+    print(slow, figures)
+    assert figures["t_rise5_max"] == pytest.approx(900.0, abs=1.5)
+
+
+@pytest.mark.parametrize("early, late", [(0.05, 0.08), (0.08, 0.05)])
+def test_outputs_off_max_takes_the_worst_judged_window(early, late):
+    vectors = outputs_vectors()
+    bump(vectors, 0, 1.0e-6, early)
+    bump(vectors, 3, 5.3e-6, late)
+    # Inside the settling times, so not judged
+    bump(vectors, 2, 5.1e-6, 0.5)
+    bump(vectors, 4, 0.2e-6, 0.5)
+    figures = measure.measure("outputs", vectors)
+    print(figures)
+    assert figures["off_max"] == pytest.approx(0.08, abs=1e-3)
+    assert figures["wrong_outputs"] == 0
+
+
+def test_outputs_wrong_outputs_are_counted():
+    vectors = outputs_vectors()
+    time = vectors["time"]
+
+    # Output 2 stays on through the all-off interval, output 4 sags to 85% of the rail at the end
+    stuck = (time >= ALL_OFF) & (time < ALL_ON)
+    vectors["v(load2)"] = np.where(stuck, vectors["v(rail)"], vectors["v(load2)"])
+    vectors["v(load4)"] = np.where(time > 9.5e-6, 0.85 * vectors["v(rail)"], vectors["v(load4)"])
+    figures = measure.measure("outputs", vectors)
+    print(figures)
+    assert figures["wrong_outputs"] == 2
+    assert figures["off_max"] > 4.9
+
+
+def test_outputs_off_output_above_its_low_level_is_wrong():
+    vectors = outputs_vectors()
+    time = vectors["time"]
+    # 0.2 V is above 10% of VDD at the sample 20 ns before output 0 switches on
+    vectors["v(load0)"] = np.where((time > 2.9e-6) & (time < FIRST_ON), 0.2, vectors["v(load0)"])
+    assert measure.measure("outputs", vectors)["wrong_outputs"] == 1
+    vectors["v(load0)"] = np.where((time > 2.9e-6) & (time < FIRST_ON), 0.15, vectors["v(load0)"])
+    assert measure.measure("outputs", vectors)["wrong_outputs"] == 0
+
+
+def test_outputs_power_terms():
+    plain = measure.measure("outputs", outputs_vectors())
+    print(plain)
+    # Whole skip periods of 0.5 us with 2 mW more for 0.2 us of each
+    assert plain["regulation5"] == pytest.approx(1.8, abs=3e-3)
+    assert plain["power5"] == pytest.approx(plain["regulation5"] + plain["cycle_energy5"] * 1e-9 * 10e3 * 1e3,
+                                            rel=1e-9)
+
+    # 10 mW more for 1 us in the recovery adds 10 nJ, so 0.1 mW at 10 kHz
+    vectors = outputs_vectors()
+    time = vectors["time"]
+    vectors["ptot"] = vectors["ptot"] + np.where((time >= 5.6e-6) & (time < 6.6e-6), 10e-3, 0.0)
+    pulse = measure.measure("outputs", vectors)
+    assert pulse["cycle_energy5"] - plain["cycle_energy5"] == pytest.approx(10.0, abs=0.01)
+    assert pulse["power5"] - plain["power5"] == pytest.approx(0.1, abs=1e-4)
+
+    # 1 mW more throughout adds 1 mW of regulation and 0.5 nJ for the 0.5 us with all five off
+    raised = measure.measure("outputs", outputs_vectors(base_power=2e-3))
+    assert raised["regulation5"] - plain["regulation5"] == pytest.approx(1.0, abs=1e-6)
+    assert raised["cycle_energy5"] - plain["cycle_energy5"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_outputs_never_recovering_fails():
+    vectors = outputs_vectors()
+    # The rail regulates 0.2 V low after the all-five recovery
+    vectors["v(rail)"] = np.where(vectors["time"] >= 7.3e-6, vectors["v(rail)"] - 0.2, vectors["v(rail)"])
+    with pytest.raises(measure.MeasureError, match="band"):
+        measure.measure("outputs", vectors)
+
+
+def test_outputs_without_the_all_five_switch_on_fails():
+    vectors = outputs_vectors()
+    vectors["v(sw4)"] = np.where(vectors["time"] >= OTHERS_ON, LOGIC, 0.0)
+    with pytest.raises(measure.MeasureError, match="all five"):
+        measure.measure("outputs", vectors)
+
+
+@pytest.mark.parametrize("name", ["v(load3)", "v(sw2)", "v(xdut.pump_clk)", "ptot"])
+def test_outputs_missing_vector_fails(name):
+    vectors = outputs_vectors()
+    del vectors[name]
+    with pytest.raises(measure.MeasureError, match=re.escape(name)):
+        measure.measure("outputs", vectors)
+
+
+def test_outputs_garbled_raw_fails(tmp_path):
+    vectors = outputs_vectors()
+    write_raw(tmp_path / "run.raw", vectors)
+    data = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "run.raw").write_bytes(data[: len(data) // 2])
+    assert measure.main(["outputs", "--dir", str(tmp_path)]) == 1
+
+
+def test_outputs_command_line(tmp_path, capsys):
+    vectors = outputs_vectors()
+    vectors["v(vddh)"] = np.full_like(vectors["time"], VDDH)
+    write_raw(tmp_path / "run.raw", vectors)
+    (tmp_path / "run.sp").write_text("* deck\nxm1 rail en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+    assert measure.main(["outputs", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    for name in ("t_rise0", "t_recover0", "t_recover5", "t_rise5_max", "off_max", "wrong_outputs", "power5",
+                 "gate_stress", "drain_stress", "junction_forward"):
+        assert re.search(rf"^{name} = [-0-9.e]+$", out, re.M), name

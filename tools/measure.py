@@ -22,6 +22,15 @@ FULL_HIGH = 0.9
 FLOP_WINDOW = 5e-9
 SAMPLE_MARGIN = 1e-9
 CONTROLLER_NETS = ("release_meta", "release_sync", "below_sample", "pgood", "pump_clk", "below")
+OUTPUTS = 5
+EVENT_GROUP = 10e-9
+BURST_GAP = 1.5
+RISE_WINDOW = 1e-6
+OFF_SETTLE = 200e-9
+SAMPLE_LEAD = 20e-9
+HIGH_FRACTION = 0.9
+LOW_FRACTION = 0.1
+CYCLE_RATE = 10e3
 
 
 class MeasureError(Exception):
@@ -234,6 +243,8 @@ class Run:
         "phase_b": "v(xdut.xpump.phase_b)",
         "vdd": "v(vdd)",
         "vddh": "v(vddh)",
+        **{f"load{index}": f"v(load{index})" for index in range(OUTPUTS)},
+        **{f"sw{index}": f"v(sw{index})" for index in range(OUTPUTS)},
     }
 
     def __init__(self, vectors, needed, prefix="xdut."):
@@ -332,6 +343,222 @@ def measure_switchon(run):
     }
 
 
+class Event:
+    """Command changes that fall within EVENT_GROUP of the first, each output with its own crossing time."""
+
+    def __init__(self, when):
+        self.time = when
+        self.rises = {}
+        self.falls = {}
+
+
+def command_events(run):
+    changes = []
+    for index in range(OUTPUTS):
+        command = getattr(run, f"sw{index}")
+        for rising in (True, False):
+            changes.extend((float(when), index, rising) for when in crossings(run.time, command, run.logic, rising))
+    events = []
+    for when, index, rising in sorted(changes):
+        if not events or when - events[-1].time > EVENT_GROUP:
+            events.append(Event(when))
+        (events[-1].rises if rising else events[-1].falls)[index] = when
+    return events
+
+
+def commanded_on(run, index, when):
+    return value_at(run.time, getattr(run, f"sw{index}"), when) > run.logic
+
+
+def bursts(run):
+    """Starts and ends of the pump's bursts; a gap of over 1.5 clock periods between pump clock edges splits them."""
+    period = clock_period(run.time, run.clock, run.logic)
+    edges = crossings(run.time, run.pump_clock, run.logic, rising=True)
+    if edges.size == 0:
+        raise MeasureError("the pump clock never runs")
+    split = np.diff(edges) > BURST_GAP * period
+    starts = edges[np.concatenate(([True], split))]
+    ends = edges[np.concatenate((split, [True]))] + period
+    return starts, ends
+
+
+def prior_mean(run, burst_times, after, event, what):
+    """Rail mean before an event, from the last regulation burst that ends before it.
+
+    The mean is half the sum of the rail at that burst's first pump clock edge and the highest rail from that
+    edge to the event, as in measure_switchon. A burst counts as regulation once the first burst that starts
+    after the previous switch-on (`after`), which is that switch-on's recovery, is over.
+    """
+    starts, ends = burst_times
+    later = np.nonzero(starts > after)[0]
+    if later.size == 0:
+        raise MeasureError(f"{what}: no burst after the previous switch-on")
+    index = np.nonzero((np.arange(starts.size) > later[0]) & (ends <= event))[0]
+    if index.size == 0:
+        raise MeasureError(f"{what}: no regulation burst before the event, so the rail has not settled")
+    start = float(starts[index[-1]])
+    span = (run.time >= start) & (run.time <= event)
+    return 0.5 * (value_at(run.time, run.rail, start) + float(np.max(run.rail[span])))
+
+
+def recovery_time(run, event, stop, prior, what):
+    """Time from the event until the rail is back within 3% of its prior mean and stays there up to stop."""
+    span = (run.time >= event) & (run.time <= stop)
+    times = run.time[span]
+    outside = np.nonzero(np.abs(run.rail[span] - prior) > RECOVER_BAND * prior)[0]
+    if times.size == 0 or (outside.size and outside[-1] == times.size - 1):
+        raise MeasureError(f"{what}: rail is outside the 3% band at {stop * 1e6:.3f} us")
+    return float(times[outside[-1] + 1] - event) if outside.size else 0.0
+
+
+def off_peak(run, up):
+    """Highest load of an output commanded off, with the output and the time, over every off interval.
+
+    An interval is judged from OFF_SETTLE after its command fell, or after the supply came up for the interval
+    that starts the run, to the next rise of the command.
+    """
+    worst = None
+    for index in range(OUTPUTS):
+        command, load = getattr(run, f"sw{index}"), getattr(run, f"load{index}")
+        rises = crossings(run.time, command, run.logic, rising=True)
+        starts = list(crossings(run.time, command, run.logic, rising=False))
+        if command[0] <= run.logic:
+            starts.insert(0, float(run.time[0]))
+        for start in starts:
+            begin = max(start, up) + OFF_SETTLE
+            following = rises[rises > start]
+            end = float(following[0]) if following.size else float(run.time[-1])
+            span = (run.time >= begin) & (run.time <= end)
+            if not np.any(span):
+                continue
+            peak = int(np.argmax(np.where(span, load, -np.inf)))
+            if worst is None or load[peak] > worst[0]:
+                worst = (float(load[peak]), index, float(run.time[peak]))
+    if worst is None:
+        raise MeasureError("no output is commanded off long enough to be judged")
+    return worst
+
+
+def wrong_outputs(run, events):
+    """Outputs whose load disagrees with their command at any sample.
+
+    Samples are taken SAMPLE_LEAD before every event and at the end of the run. An output commanded on must be
+    above 90% of the rail, one commanded off below 10% of VDD. The samples must hold all five on, all five off
+    and a mix.
+    """
+    samples = [event.time - SAMPLE_LEAD for event in events] + [float(run.time[-1])]
+    kinds = set()
+    wrong = {}
+    for when in samples:
+        states = [commanded_on(run, index, when) for index in range(OUTPUTS)]
+        kinds.add("on" if all(states) else "off" if not any(states) else "mixed")
+        high = HIGH_FRACTION * value_at(run.time, run.rail, when)
+        low = LOW_FRACTION * value_at(run.time, run.vdd, when)
+        for index, state in enumerate(states):
+            level = value_at(run.time, getattr(run, f"load{index}"), when)
+            if (level < high) if state else (level > low):
+                wrong.setdefault(index, when)
+    missing = {"on", "off", "mixed"} - kinds
+    if missing:
+        raise MeasureError(f"the samples lack outputs {' and '.join(sorted(missing))}")
+    return wrong, len(samples)
+
+
+def find_event(events, what, test):
+    for position, event in enumerate(events):
+        if test(event):
+            return position
+    raise MeasureError(f"the bench has no {what}")
+
+
+def measure_outputs(run):
+    """Figures of the five-output bench.
+
+    power5 is the regulation power with five outputs on, averaged over whole skip periods after the all-five
+    recovery, plus five on-off cycles' energy at 10 kHz. That energy is taken from the last trip before all
+    five switch off to the last trip of the run, less the regulation power over the times with five on, so
+    the off interval counts in full, as in measure_switchon.
+    """
+    released = check_controller(run)
+    events = command_events(run)
+    everyone = set(range(OUTPUTS))
+    burst_times = bursts(run)
+    up = float(run.time[np.nonzero(run.vdd >= SUPPLY_UP * np.max(run.vdd))[0][0]])
+
+    def previous_switch_on(position):
+        earlier = [event.time for event in events[:position] if event.rises]
+        return earlier[-1] if earlier else released
+
+    def next_time(position):
+        return events[position + 1].time if position + 1 < len(events) else float(run.time[-1])
+
+    # Time output 0 switching on while outputs 1 to 4 are on
+    first = find_event(events, "switch-on of output 0 alone with outputs 1 to 4 on",
+                       lambda event: set(event.rises) == {0} and not event.falls
+                       and all(commanded_on(run, index, event.time - SAMPLE_LEAD) for index in range(1, OUTPUTS)))
+    t_first = events[first].rises[0]
+    prior0 = prior_mean(run, burst_times, previous_switch_on(first), t_first, "output 0 switch-on")
+    t_recover0 = recovery_time(run, t_first, next_time(first), prior0, "output 0 switch-on")
+    if t_first + RISE_WINDOW > next_time(first):
+        raise MeasureError("output 0 switch-on: next event comes within 1 us")
+    low = value_at(run.time, run.load0, t_first)
+    high = value_at(run.time, run.load0, t_first + RISE_WINDOW)
+    if high - low < 1.0:
+        raise MeasureError("output 0 does not rise after its command")
+    t10 = first_crossing(run.time, run.load0, low + 0.1 * (high - low), True, after=t_first, what="load0")
+    t90 = first_crossing(run.time, run.load0, low + 0.9 * (high - low), True, after=t_first, what="load0")
+
+    # Time all five switching on at once after all five off
+    together = find_event(events, "switch-on of all five outputs at once",
+                          lambda event: set(event.rises) == everyone and not event.falls)
+    if together == 0 or set(events[together - 1].falls) != everyone or events[together - 1].rises:
+        raise MeasureError("all five outputs do not switch off together before they switch on together")
+    t_off, t_on = events[together - 1].time, events[together].time
+    stop = next_time(together)
+    prior5 = prior_mean(run, burst_times, previous_switch_on(together), t_on, "all-five switch-on")
+    t_recover5 = recovery_time(run, t_on, stop, prior5, "all-five switch-on")
+    rise5 = []
+    for index, when in sorted(events[together].rises.items()):
+        load = getattr(run, f"load{index}")
+        reach = first_crossing(run.time, load, HIGH_FRACTION * prior5, True, after=when, what=f"load{index}")
+        if reach > stop:
+            raise MeasureError(f"load{index} reaches 90% of the prior mean only after the next event")
+        rise5.append(reach - when)
+
+    # Take regulation with five on and the energy of five on-off cycles
+    falls = trips(run.time, run.below, run.clock, run.logic)
+    falls = falls[falls > released]
+    start, end, periods = skip_window(falls, t_on + t_recover5, stop, "all-five regulation")
+    regulation = average(run.time, run.power, start, end)
+    before = falls[(falls < t_off) & (falls > t_first + t_recover0)]
+    if before.size == 0:
+        raise MeasureError("no trip with five outputs on before they switch off")
+    begin = float(before[-1])
+    total = average(run.time, run.power, begin, end) * (end - begin)
+    energy = total - regulation * ((t_off - begin) + (end - t_on))
+
+    # Judge the off outputs and every output's state
+    off_max, off_output, off_time = off_peak(run, up)
+    wrong, samples = wrong_outputs(run, events)
+    print(f"measure outputs: off_max on load{off_output} at {off_time * 1e6:.4f} us; "
+          f"{samples} state samples, wrong: " + (", ".join(f"load{index} at {when * 1e6:.4f} us"
+                                                          for index, when in sorted(wrong.items())) or "none"))
+    return {
+        "t_rise0": (t90 - t10) * 1e9,
+        "t_recover0": t_recover0 * 1e6,
+        "t_recover5": t_recover5 * 1e6,
+        "t_rise5_max": max(rise5) * 1e9,
+        "off_max": off_max,
+        "wrong_outputs": len(wrong),
+        "power5": (regulation + energy * CYCLE_RATE) * 1e3,
+        "prior_mean0": prior0,
+        "prior_mean5": prior5,
+        "regulation5": regulation * 1e3,
+        "cycle_energy5": energy * 1e9,
+        "five_on_periods": periods,
+    }
+
+
 def measure_pump(run):
     return phase_figures(run.time, run.phase_a, run.phase_b, run.vdd, run.vddh, PUMP_CLOCK_START)
 
@@ -343,6 +570,9 @@ BENCHES = {
     "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power", "vdd", *CONTROLLER)),
     "switchon": (measure_switchon, ("rail", "en", "sw", "load", "below", "clock", "pump_clock", "power", "vdd",
                                     *CONTROLLER)),
+    "outputs": (measure_outputs, ("rail", "en", "below", "clock", "pump_clock", "power", "vdd", *CONTROLLER,
+                                  *(f"load{index}" for index in range(OUTPUTS)),
+                                  *(f"sw{index}" for index in range(OUTPUTS)))),
     "pump": (measure_pump, ("phase_a", "phase_b", "vdd", "vddh")),
 }
 
@@ -355,7 +585,7 @@ def measure(bench, vectors):
     return function(Run(vectors, needed, PREFIX.get(bench, "xdut.")))
 
 
-STRESS_BENCHES = ("startup", "regulate", "switchon")
+STRESS_BENCHES = ("startup", "regulate", "switchon", "outputs")
 
 
 def main(argv=None):

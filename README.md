@@ -1,6 +1,6 @@
 # budboost
 
-budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. Its core (both phase paths, the transfer devices and the flying capacitors) is drawn by a klayout.db script and simulated from its extraction. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. A 5 V driver switches the rail onto the gate of a high-side load switch at up to 10 kHz.
+budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. Its core (both phase paths, the transfer devices and the flying capacitors) is drawn by a klayout.db script and simulated from its extraction. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. Five 5 V drivers, each with its own command, switch the rail onto the gates of five high-side load switches at up to 10 kHz.
 
 ```
  VREF ──┬──────────────┬──────────────────────────────────────┐
@@ -14,9 +14,10 @@ EN─┤ bb_osc  ├──────►│ bb_ctrl   ├───────�
                      ┌─────┴─────┐   tap   ┌────────┐                      │ RAIL ── reservoir
                      │ bb_cmp    │◄────────┤ bb_div ├──────────────────────┤
                      └───────────┘         └────────┘                      │
-                                                                     ┌─────┴────┐
-                                                               SW ──►│ bb_drv   ├──► LOAD
-                                                                     └──────────┘
+                                                                           │
+                                                       ┌───────────────────┴─────────────┐
+                                           SW0..SW4 ──►│ 5 x bb_drv, one for each output ├──► LOAD0..LOAD4
+                                                       └─────────────────────────────────┘
 ```
 
 ## Results
