@@ -69,14 +69,15 @@ record: ctrl layout
 	rm -rf build/plots/record
 	signoff sim $(CONFIG) record --corner tt --out build/plots/record
 
-# Datasheet plots from three whole-circuit runs and the model record
+# Datasheet plots from four whole-circuit runs and the model record
 # Each run has its own stamp, so make -j runs them side by side. The startup run also takes the 1.62 V point
 # of the fast-ring rows and needs two cores. The layout is order-only because it is redrawn on every make,
 # and its script stands in for it as a prerequisite.
-PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) benches/supplies.sp \
+PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) benches/supplies.sp benches/others_off.sp \
 	benches/threshold.sp tools/measure.py tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
 
-plots: setup build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp record
+plots: setup build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp \
+	build/plots/outputs_tt.stamp record
 	python3 doc/plots.py --runs build/plots --out doc
 
 build/plots/startup_tt.stamp: benches/startup.sp $(PLOT_INPUTS) | layout
@@ -92,4 +93,9 @@ build/plots/regulate_ff_hot.stamp: benches/regulate.sp $(PLOT_INPUTS) | layout
 build/plots/switchon_tt.stamp: benches/switchon.sp $(PLOT_INPUTS) | layout
 	rm -rf build/plots/switchon_tt
 	signoff sim $(CONFIG) switchon --corner tt --out build/plots/switchon_tt
+	touch $@
+
+build/plots/outputs_tt.stamp: benches/outputs.sp $(PLOT_INPUTS) | layout
+	rm -rf build/plots/outputs_tt
+	signoff sim $(CONFIG) outputs --corner tt --out build/plots/outputs_tt
 	touch $@

@@ -198,6 +198,42 @@ def plot_switchon(runs, out):
     return folder
 
 
+def plot_outputs(runs, out):
+    vectors, folder, raw = load_run(runs, "outputs", "tt")
+    time, rail, below, pump_clk, vdd = pick(vectors, raw, "time", "v(rail)", "v(xdut.below)", "v(xdut.pump_clk)",
+                                            "v(vdd)")
+    loads = pick(vectors, raw, *(f"v(load{index})" for index in range(measure.OUTPUTS)))
+    try:
+        figures = measure.measure("outputs", vectors)
+    except measure.MeasureError as error:
+        raise PlotError(f"{raw}: {error}") from None
+    us = time * 1e6
+
+    # Draw the rail in its band and every load
+    fig, (top, strip) = figure(2, [3, 1])
+    prior = figures["prior_mean5"]
+    band = measure.RECOVER_BAND * prior
+    top.axhspan(prior - band, prior + band, color=COLORS["band"], alpha=0.2, linewidth=0,
+                label=f"prior mean {prior:.2f} V ±3%")
+    for index, load in enumerate(loads):
+        top.plot(us, load, color=COLORS["load"], linewidth=0.8, alpha=0.4 + 0.15 * index,
+                 label="load0 to load4" if index == 0 else None)
+    top.plot(us, rail, color=COLORS["rail"], linewidth=0.9, label="rail")
+    top.set_ylabel("V")
+    top.set_ylim(-0.2, 1.2 * float(np.max(rail)))
+    top.legend(loc="lower right", frameon=False, fontsize=8, ncol=3)
+    top.set_title(f"{title('outputs', 'tt', folder)}\nall five on at once: t_recover5 "
+                  f"{figures['t_recover5']:.2f} us, slowest load to 90% {figures['t_rise5_max']:.0f} ns", fontsize=9)
+    tidy(top)
+
+    # Draw the comparator and the pump clock beneath
+    logic_strip(strip, us, [("below", below), ("pump_clk", pump_clk)], float(np.max(vdd)))
+    strip.set_xlabel("time (us)")
+    strip.set_xlim(us[0], us[-1])
+    save(fig, os.path.join(out, "plot_outputs.png"))
+    return folder
+
+
 def read_record(path):
     """Columns of a model record, with X and Z in the logic columns read as NaN."""
     if not os.path.isfile(path):
@@ -260,7 +296,7 @@ def plot_record(path, out):
     return path
 
 
-PLOTS = ("startup", "ripple", "switchon", "record")
+PLOTS = ("startup", "ripple", "switchon", "outputs", "record")
 
 
 def main(argv=None):
@@ -280,6 +316,7 @@ def main(argv=None):
         "startup": lambda: plot_startup(args.runs, args.out),
         "ripple": lambda: plot_ripple(args.runs, args.out),
         "switchon": lambda: plot_switchon(args.runs, args.out),
+        "outputs": lambda: plot_outputs(args.runs, args.out),
         "record": lambda: plot_record(record, args.out),
     }
     # Make each plot, and go on past a failed one
