@@ -10,6 +10,9 @@ PATH_A_PULLDOWN = (320, 16)
 PATH_B_PULLUP = (250, 10)
 PATH_B_PULLDOWN = (400, 16)
 SLEW_WIDTH = 4              # pull-up of the slow predriver
+HOLD_WIDTH = 0.42           # slow pull-downs of the overlap drive
+HOLD_SWITCH = 0.15          # switch length
+HOLD_LIMITER = 4.0          # limiter length, gate on vdd
 
 # Transfer devices and flying capacitors
 TRANSFER_WIDTH = 200
@@ -203,6 +206,64 @@ def mos(c, x0, y0, flip, polarity, hv, width, fingers, length, tie="source", bot
     return terminals
 
 
+def stack(c, x0, y0, width, switch, limiter, gap=0.4):
+    """Draw two nMOS in series on one diffusion, in their own tap ring.
+
+    The switch sits at the drain end with the same gate bar and tab as a one-finger mos(), and the limiter at
+    the source end, whose source joins the ring side below. The limiter gate has a bar of its own.
+    """
+    extent = SD + switch + gap + limiter + SD
+
+    def rect(layer, u0, v0, u1, v1):
+        c.box(layer, x0 + u0, y0 + v0, x0 + u1, y0 + v1)
+
+    def area(u0, v0, u1, v1):
+        return (x0 + u0, y0 + v0, x0 + u1, y0 + v1)
+
+    # Draw diffusion and implant
+    rect("diff", 0, 0, extent, width)
+    rect("nsdm", -0.125, -0.125, extent + 0.125, width + 0.125)
+
+    # Draw both gates, each with a contacted bar
+    s0 = SD
+    l0 = SD + switch + gap
+    bars = {"switch": (s0 + switch / 2 - 0.185, s0 + switch / 2 + 0.185), "limiter": (l0, l0 + limiter)}
+    rect("poly", s0, -0.13, s0 + switch, width + 0.35)
+    rect("poly", l0, -0.13, l0 + limiter, width + 0.35)
+    rect("npc", bars["switch"][0], width + 0.35, bars["limiter"][1], width + 0.72)
+    for b0, b1 in bars.values():
+        rect("poly", b0, width + 0.35, b1, width + 0.72)
+        rect("li", b0, width + 0.35, b1, width + 0.72)
+        for cut, space in (("licon", 0.17), ("mcon", 0.19)):
+            c.fill(cut, *area(b0, width + 0.35, b1, width + 0.72), 0.17, space, 0.1, 0.1)
+    rect("m1", -0.35, width + 0.35, bars["switch"][1], width + 0.72)
+    rect("m1", bars["limiter"][0], width + 0.35, bars["limiter"][1], width + 0.72)
+
+    # Contact the drain and the source
+    for u in (SD / 2, extent - SD / 2):
+        c.fill("licon", *area(u - 0.085, 0, u + 0.085, width), 0.17, 0.17, 0.0, 0.12)
+        rect("li", u - 0.085, 0.04, u + 0.085, width - 0.04)
+        c.fill("mcon", *area(u - 0.085, 0.04, u + 0.085, width - 0.04), 0.17, 0.19, 0.0, 0.06)
+    drain = SD / 2
+    rect("m1", drain - 0.13, 0.04, drain + 0.13, width - 0.04)
+    c.fill("via1", *area(drain - 0.13, 0.04, drain + 0.13, width - 0.04), 0.15, 0.17, 0.055, 0.1)
+    rect("m1", extent - SD / 2 - 0.13, -RING_GAP - RING, extent - SD / 2 + 0.13, width - 0.04)
+
+    # Run the drain bar over the switch, so that a strap to a pull-up drain further right lands on it
+    drain0, drain1 = drain - 0.23, drain + 0.9
+    rect("m2", drain0, 0.04, drain1, width - 0.04)
+
+    outer = ring(c, *area(-RING_GAP, -RING_GAP, extent + RING_GAP, width + GATE_CLEAR), "p", "lrb")
+    return {
+        "x0": x0, "extent": extent, "outer": outer,
+        "gate": area(-0.35, width + 0.35, bars["switch"][1], width + 0.72),
+        "limiter": area(bars["limiter"][0], width + 0.35, bars["limiter"][1], width + 0.72),
+        "drain": area(drain0, 0.04, drain1, width - 0.04),
+        "strap": (x0 + drain1 - 0.4, x0 + drain1),
+        "tab": (x0 - 0.35, x0 + 0.05),
+    }
+
+
 # Transfer block shell, from the substrate ring inwards to the p-well ring
 BLOCK_SHELL = RING + 0.3 + 2.0 + 0.5 + RING
 SOURCE_CLEAR = 1.6
@@ -248,53 +309,66 @@ def phase_path(c, pullup, pulldown, vlast, height):
     columns = [
         # name, (P width, fingers, length), (N width, fingers, length), high voltage
         ("inverter", (2, 1, 0.15), (1, 1, 0.15), False),
+        ("hold_b", (0.42, 1, 0.15), None, False),
+        ("hold", (0.42, 1, 0.15), None, False),
         ("shift1", (1, 1, 1.0), (8, 1, 0.5), True),
         ("shift2", (1, 1, 1.0), (8, 1, 0.5), True),
         ("buffer1", (3, 1, 0.5), (1.5, 1, 0.5), True),
         ("buffer2", (10, 1, 0.5), (5, 1, 0.5), True),
-        ("drive_up", (40, 2, 0.5), (20, 2, 0.5), True),
         ("drive_down", (SLEW_WIDTH, 1, 0.5), (20, 2, 0.5), True),
+        ("drive_up", (40, 2, 0.5), (20, 2, 0.5), True),
         ("last", (pullup[0], pullup[1], 0.5), (pulldown[0], pulldown[1], 0.5), True),
     ]
-    gaps = [0.0, 4.0, 1.0, 1.0, 1.0, 1.0, 1.0, 3.0]
+    gaps = [0.0, 1.0, 1.0, 4.0, 1.0, 1.0, 1.0, 1.0, 3.0, 1.0]
     cb, y_top = height
     tracks = {"inb": cb + 0.5, "in": cb + 1.3, "mid": cb + 2.1, "lsb": cb + 2.9, "ls": cb + 3.7}
 
     # Place each column, pull-down on the vss rail and pull-up under the supply rail
+    # The hold columns pull down through a switch and a limiter in series.
     placed = {}
     left = 0.0
     for (name, p, n, hv), gap in zip(columns, gaps):
         left += gap
         x0 = left + OFFSET
-        down = mos(c, x0, OFFSET, False, "n", hv, n[0], n[1], n[2])
+        if n is None:
+            down = stack(c, x0, OFFSET, HOLD_WIDTH, HOLD_SWITCH, HOLD_LIMITER)
+        else:
+            down = mos(c, x0, OFFSET, False, "n", hv, n[0], n[1], n[2])
         up = mos(c, x0, y_top - OFFSET, True, "p", hv, p[0], p[1], p[2])
         right = x0 + max(down["extent"], up["extent"]) + OFFSET
         placed[name] = {"n": down, "p": up, "left": left, "right": right}
         left = right
 
     # Draw wells and thick oxide
+    # The predriver of the pull-up shares the last stage's well, because both sit on vlast.
     def well(names, grow):
         x0 = min(placed[k]["p"]["outer"][0] for k in names) - grow
         x1 = max(placed[k]["p"]["outer"][2] for k in names) + grow
         y0 = min(placed[k]["p"]["outer"][1] for k in names) - grow
         c.box("nwell", x0, y0, x1, y_top + grow)
-    well(["inverter"], 0.33)
-    well(["shift1", "shift2", "buffer1", "buffer2", "drive_up", "drive_down"], 0.33)
-    well(["last"], 0.33)
+    well(["inverter", "hold_b", "hold"], 0.33)
+    well(["shift1", "shift2", "buffer1", "buffer2", "drive_down"], 0.33)
+    well(["drive_up", "last"], 0.33)
     c.box("hvi", placed["shift1"]["left"] - 1.0, -1.0, placed["last"]["right"] + 1.0, y_top + 1.0)
 
+    # Tie each limiter gate to the vdd ring of the pull-up above it
+    for name in ("hold_b", "hold"):
+        ring_right = placed[name]["p"]["outer"][2]
+        limiter = placed[name]["n"]["limiter"]
+        c.box("m1", ring_right - RING, limiter[1], ring_right, placed[name]["p"]["outer"][1] + RING + 0.5)
+
     # Strap drains across the channel
-    for name in ("inverter", "shift1", "shift2", "buffer1", "buffer2", "drive_up", "drive_down"):
+    for name in ("inverter", "hold_b", "hold", "shift1", "shift2", "buffer1", "buffer2", "drive_down", "drive_up"):
         down, up = placed[name]["n"], placed[name]["p"]
         x1 = min(down["strap"][1], up["strap"][1])
         c.box("m2", x1 - 0.4, down["drain"][1], x1, up["drain"][3])
         placed[name]["strap"] = (x1 - 0.4, x1)
 
     # Run gate tabs into the channel, joined where both gates share a net
-    for name in ("inverter", "buffer1", "buffer2", "drive_up", "drive_down"):
+    for name in ("inverter", "hold_b", "hold", "buffer1", "buffer2", "drive_down", "drive_up"):
         t0, t1 = placed[name]["n"]["tab"]
         c.box("m1", t0, placed[name]["n"]["gate"][1], t1, placed[name]["p"]["gate"][3])
-    for name, lower, upper in (("shift1", "in", "ls"), ("shift2", "inb", "lsb"), ("last", "mid", "ls")):
+    for name, lower, upper in (("shift1", "in", "ls"), ("shift2", "mid", "lsb"), ("last", "lsb", "ls")):
         t0, t1 = placed[name]["n"]["tab"]
         c.box("m1", t0, placed[name]["n"]["gate"][1], t1, tracks[lower] + 0.2)
         c.box("m1", t0, tracks[upper] - 0.2, t1, placed[name]["p"]["gate"][3])
@@ -315,25 +389,32 @@ def phase_path(c, pullup, pulldown, vlast, height):
         y = tracks[track]
         c.box(layer, x0, y - 0.2, x1, y + 0.2)
 
+    # Route the input and the overlap drive on met3
+    tab_stack("inverter", "in", "m3")
+    run("m3", "in", -2.0, tab_stack("hold_b", "in", "m3")[1])
+    t0, t1 = tab_stack("hold", "inb", "m3")
+    run("m3", "inb", strap_stack("inverter", "inb")[0], t1)
+    t0, t1 = tab_stack("shift1", "in", "m3")
+    run("m3", "in", strap_stack("hold", "in")[0], t1)
+    t0, t1 = tab_stack("shift2", "mid", "m3")
+    run("m3", "mid", strap_stack("hold_b", "mid")[0], t1)
+
     # Route the forward chain on met2
-    for source, target in (("shift2", "buffer1"), ("buffer1", "buffer2"), ("buffer2", "drive_up"),
-                           ("drive_down", "last")):
+    for source, target in (("shift2", "buffer1"), ("buffer1", "buffer2"), ("buffer2", "drive_down")):
         t0, t1 = tab_stack(target, "mid", "m2")
         run("m2", "mid", placed[source]["strap"][0], t1)
     t0, t1 = tab_stack("shift2", "lsb", "m2")
     run("m2", "lsb", placed["shift1"]["strap"][0], t1)
 
-    # Route crossings on met3 (ls, inb, b2, b3p and the input)
+    # Route crossings on met3 (ls, b2, b3p and b3n)
     t0, t1 = tab_stack("shift1", "ls", "m3")
     run("m3", "ls", t0, strap_stack("shift2", "ls")[1])
-    t0, t1 = tab_stack("shift2", "inb", "m3")
-    run("m3", "inb", strap_stack("inverter", "inb")[0], t1)
-    t0, t1 = tab_stack("drive_up", "in", "m3")
-    run("m3", "in", t0, tab_stack("drive_down", "in", "m3")[1])
+    t0, t1 = tab_stack("drive_down", "in", "m3")
+    run("m3", "in", t0, tab_stack("drive_up", "in", "m3")[1])
     t0, t1 = tab_stack("last", "ls", "m3")
     run("m3", "ls", strap_stack("drive_up", "ls")[0], t1)
-    tab_stack("inverter", "in", "m3")
-    run("m3", "in", -2.0, tab_stack("shift1", "in", "m3")[1])
+    t0, t1 = tab_stack("last", "lsb", "m3")
+    run("m3", "lsb", strap_stack("drive_down", "lsb")[0], t1)
 
     # Join the last drains with the met3 output bar
     down, up = placed["last"]["n"], placed["last"]["p"]
@@ -346,11 +427,9 @@ def phase_path(c, pullup, pulldown, vlast, height):
     # Draw rails, vss on met1 below and the supplies on met2 above
     right = placed["last"]["right"]
     c.box("m1", -2.0, -0.8, right, RING)
-    pieces = [("vdd", placed["inverter"]["left"], placed["inverter"]["right"])]
-    hv_end = "last" if vlast == "vddh" else "drive_down"
-    pieces.append(("vddh", placed["shift1"]["left"], placed[hv_end]["right"]))
-    if vlast == "vdd":
-        pieces.append(("vdd", placed["last"]["left"], placed["last"]["right"]))
+    pieces = [("vdd", placed["inverter"]["left"], placed["hold"]["right"]),
+              ("vddh", placed["shift1"]["left"], placed["drive_down"]["right"]),
+              (vlast, placed["drive_up"]["left"], placed["last"]["right"])]
     c.box("m2", -2.0, y_top + 1.2, right, y_top + 2.4)
     c.box("m2", -2.0, y_top + 2.9, right, y_top + 4.1)
     for net, x0, x1 in pieces:
