@@ -143,3 +143,38 @@ Stretch ripple missed at ff_hot
 -------------------------------
 
 Ripple at ff_hot was 117.5 mV against the stretch row's 100 mV, with the reservoir at 450 pF. Every burst there is a single pump cycle, which lifts the rail by about 110 mV because the pump's open-circuit voltage is highest (11.2 V) and the comparator answers in about 11 ns, well inside half a clock period. A faster loop therefore cannot help, and the ripple is set by the charge of one cycle over the rail's capacitance. Two more stacked pairs of 25 pF units make the reservoir 550 pF, and ``signoff sim signoff/budboost.toml regulate --corner ff_hot`` then gave 97.5 mV with a mean of 4.993 V. The cost is 25,000 um2 more of MIM and a slower start-up, which stays well inside its 6 us.
+
+Gap-delay nodes kicked beyond the rails
+---------------------------------------
+
+In every whole-circuit run the gap-delay nodes of ``bb_nol`` (``da1``, ``db1``, ``da3``, ``db3``) fell 0.44 to 0.68 V below ground at every edge, and ``da1`` and ``db1`` rose 0.38 to 0.46 V above VDD, so the drain junctions of the delay stages were forward-biased (``junction_forward`` of ``switchon``, 0.60 V at tt and 0.68 V at ff_hot). Each slow stage was a long-channel inverter (L = 2 um) loaded by an nMOS gate. That load has little capacitance near 0 V, and the inverter's own channel charge and gate overlap pushed its weakly held output past the rails. Each slow stage is now a minimum inverter driving a 36 fF MIM through a 60 kohm res_high_po resistor, which has no gate to kick its output. The gap is 3.0 ns at ff_hot, 4.0 ns at tt and 5.9 ns at ss_cold (``benches/shifters.sp``).
+
+Delayed phase kicked below ground by the non-overlap latch
+----------------------------------------------------------
+
+With the delay stages mended, ``na_delay`` fell 0.24 V below ground at ff_hot. When ``norb`` fell, it coupled through the gate of the inner series pMOS into ``na_delay``, which only a 0.5 um nMOS holds. The delayed inputs now drive the pMOS next to vdd, so the edges of ``nora`` and ``norb`` couple into the strongly driven ``ck1`` and ``ck2`` instead.
+
+Phase level-shifter latch kicked below ground
+---------------------------------------------
+
+The latch node ``lsb`` of both phase paths fell 0.51 to 0.61 V below ground at every edge, and ``ls`` about 0.3 V. As an input nMOS of the level shifter turned off, its latch node was left floating and was kicked below vss through that device's gate overlap, the same fault that was mended in ``bb_drv``. The first overlap drive used plain slow inverters with long-channel pull-downs (L = 1 to 2 um). Their own gates kicked the hold nodes 0.25 to 0.3 V below ground, and with weaker pull-ups the overlap failed at ss_cold, where ``lsb`` still reached -0.44 to -0.52 V. Each input nMOS now takes its gate from a hold node that rises at once through a 0.42 um pMOS and falls over about 3 ns through a short switch in series with a 4 um long limiter whose gate sits on vdd, so the limiter adds no edge of its own. A wider pull-up on the hold node kicked ``lsb`` 0.27 to 0.29 V above vddh through the same overlap, so it is kept at 0.42 um.
+
+Phase B above VDD
+-----------------
+
+``phase_b`` rose 0.31 to 0.33 V above VDD at the first fall of each burst, because the gate of path B's last pull-up swung on to vddh after the device was already off and coupled into the output. The pull-up's predriver (XMB3P) now runs from the last stage's own supply, so on path B the gate swings to vdd only, and ``phase_b`` stays within 0.21 V of VDD.
+
+Driver NAND outputs above VDD
+-----------------------------
+
+In ``switchon`` the overlap-drive NAND outputs of ``bb_drv`` rose above VDD at every switch edge (``gate_b`` 0.34 V at tt and 0.36 V at ss_cold, ``gate_a`` 0.29 V), which forward-biased the drains of their pull-ups. Narrowing the level shifter's input devices made it worse (0.40 V), so the cause is not coupling from the level shifter. Each NAND's two pull-ups turn off before its slow nMOS stack takes over, and their channel charge lands on a node of about 10 fF that nothing holds. An nMOS capacitor of W = 2 um, L = 1 um (about 17 fF while the node is high) on each output holds them within 0.15 V of VDD, with the same rise, fall and gate stress in the ``drv`` bench.
+
+Model start-up a third slower than the transistors
+--------------------------------------------------
+
+At tt the model's rail passed 4.75 V 3.24 us after enable, the transistors' 1.95 us. The model started the rail at 0 V, where the transistors pre-charge it through D1 to D4 while the supplies ramp, and its pump took one Voc and Rout from the 25 to 50 uA slope near regulation, which gives far too little current at a low rail. The pump is now fitted through two points from ``model/pump_fit.sp``, the current with the rail held at 3.0 V and at 5.0 V, clocked at the measured ring period. A first fit at 2.5 V and 5.0 V met tt and ss_cold but gave a start-up 16% fast at ff_hot, because the pump's current has a knee that moves from about 2.5 V at tt to about 3.3 V at ff_hot, and above the knee the 2.5 V line overstated the current by up to 40%. The heavy point at 3.0 V fits the range where the start-up spends its time, and every corner is within 4%.
+
+Model rail started at the wrong passive level
+---------------------------------------------
+
+The passive level was first read at the rise of ``en``, but the rail is still charging through D1 to D4 at about 1 V/us then (0.59 V at ``en`` and 0.73 V at the first pump edge at tt). The model now starts the rail at its level at the first pump edge, from a run of ``model/startup.sp`` stopped 5 ns past that edge. A first version stopped exactly at the edge, and the stop time, printed to six digits, could round to just before it, so the read failed.

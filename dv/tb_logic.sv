@@ -164,7 +164,7 @@ module tb_logic;
 
   // Whole circuit model
   logic model_en;
-  logic model_sw = 1'b0;
+  logic [4:0] model_sw = '0;
   wire  model_clk;
   wire  model_below;
   wire  model_pump_clk;

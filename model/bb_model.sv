@@ -5,31 +5,35 @@
 module bb_model #(
   parameter real STEP_NS       = 0.2,
   parameter real PERIOD_NS     = 50.0,     // ring oscillator period
-  parameter real PUMP_VOC      = 10.0,     // open-circuit rail of the pump, V
-  parameter real PUMP_ROUT     = 6.25e3,   // pump output resistance at the ring frequency, ohm
+  parameter real PUMP_VOC      = 8.4,      // pump line through its two fitted points, rail at zero current, V
+  parameter real PUMP_ROUT     = 4.6e3,    // and its slope at the ring frequency, ohm
   parameter real TRIP          = 4.95,     // rail at which below changes, V
   parameter real DELAY_FALL_NS = 10.0,     // below falls after the rail rises through the trip
   parameter real DELAY_RISE_NS = 10.0,     // below rises after the rail falls through the trip
   parameter real C_RAIL        = 470e-12,  // reservoir and every other capacitance on the rail, F
   parameter real R_RAIL        = 880e3,    // divider and leakage from the rail, ohm
-  parameter real C_LOAD        = 20e-12,   // load switch gate, F
-  parameter real I_LOAD        = 20e-6,    // load current while the switch is on, A
+  parameter real C_LOAD        = 20e-12,   // load switch gate of each output, F
+  parameter real I_LOAD        = 20e-6,    // load current of each output while on, A
+  parameter real SINK_KNEE     = 0.05,     // load current falls as tanh(Vload / SINK_KNEE) near ground, V
   parameter real RISE_NS       = 75.0,     // driver 10 to 90% rise into C_LOAD
   parameter real FALL_NS       = 20.0,     // driver 90 to 10% fall
   parameter real RAIL_START    = 0.0,
   parameter real LOAD_START    = 0.0
 ) (
-  input  logic en,
-  input  logic sw,
-  output logic clk,
-  output logic below,
-  output logic pump_clk,
-  output logic pgood
+  input  logic       en,
+  input  logic [4:0] sw,
+  output logic       clk,
+  output logic       below,
+  output logic       pump_clk,
+  output logic       pgood
 );
 
+  localparam int OUTPUTS = 5;
+
   real rail = RAIL_START;
-  real load = LOAD_START;
-  real switch_current = 0.0;
+  real load [0:OUTPUTS-1];
+  real drive [0:OUTPUTS-1];
+  real drive_total = 0.0;
   real cross_time = 0.0;
   logic rail_low = 1'b1;
 
@@ -42,6 +46,10 @@ module bb_model #(
   initial begin
     clk = 1'b0;
     below = 1'b1;
+    for (int k = 0; k < OUTPUTS; k++) begin
+      load[k] = LOAD_START;
+      drive[k] = 0.0;
+    end
   end
 
   // Ring oscillator
@@ -73,18 +81,22 @@ module bb_model #(
   always begin
     #(STEP_NS);
 
-    // Driver onto the load switch gate
-    if (en === 1'b1 && sw === 1'b1) begin
-      switch_current = C_LOAD * (rail - load) / TAU_RISE;
-      load = load + (switch_current - I_LOAD) * STEP / C_LOAD;
-    end else begin
-      switch_current = 0.0;
-      load = load - load * STEP / TAU_FALL;
+    // Drivers onto the load switch gates
+    drive_total = 0.0;
+    for (int k = 0; k < OUTPUTS; k++) begin
+      if (en === 1'b1 && sw[k] === 1'b1) begin
+        drive[k] = C_LOAD * (rail - load[k]) / TAU_RISE;
+        load[k] = load[k] + (drive[k] - I_LOAD * $tanh(load[k] / SINK_KNEE)) * STEP / C_LOAD;
+      end else begin
+        drive[k] = 0.0;
+        load[k] = load[k] - load[k] * STEP / TAU_FALL;
+      end
+      drive_total = drive_total + drive[k];
     end
 
-    // Rail discharge by the divider and the driver
-    // C dV/dt = -(Vrail / Rrail + Iswitch)
-    rail = rail - (rail / R_RAIL + switch_current) * STEP / C_RAIL;
+    // Rail discharge by the divider and the drivers
+    // C dV/dt = -(Vrail / Rrail + Idrive)
+    rail = rail - (rail / R_RAIL + drive_total) * STEP / C_RAIL;
 
     // Comparator
     // below follows the rail one delay after it crosses the trip, and a crossing that reverses

@@ -18,14 +18,20 @@ KIT_VERILOG = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 LOAD_CURRENT = 20e-6
+SINK_KNEE = 0.05
+OUTPUTS = 5
 
-# Regulate conditions of benches/regulate.sp and benches/threshold.sp
-REGULATE = {"RAIL_START": 4.95, "LOAD_START": 4.95, "EN_NS": 50.1, "SW_NS": 0.0, "STOP_NS": 6000.0}
+# Transistor start-up into regulation, model/startup.sp
+START_EN = 200e-9
+START_STOP = 10e-6
+MODEL_EN_NS = 50.1
+COMPARE_STEP = 0.5e-6
 
-# Record of 1 ms from a cold start, the switch toggling at 10 kHz from 20 us
-RECORD = {"RAIL_START": 0.0, "LOAD_START": 0.0, "EN_NS": 50.1, "SW_NS": 20e3, "SW_HALF_NS": 50e3,
-          "STOP_NS": 1e6, "DUMP_NS": 20.0}
+# Record of 1 ms from the passive rail, every output toggling at 10 kHz from 20 us, each 20 us after the one before
+RECORD = {"LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 20e3, "SW_HALF_NS": 50e3, "SW_STAGGER_NS": 20e3,
+          "SW_OUTPUTS": OUTPUTS, "STOP_NS": 1e6, "DUMP_NS": 20.0}
 RECORD_SETTLE = 10e-6
+RECORD_AFTER = 20e-6
 
 
 class RunError(Exception):
@@ -101,16 +107,47 @@ def run_spice(name, deck, folder, needed):
     return finish_spice(name, start_spice(name, deck, folder), folder, needed)
 
 
+def pump_line(v_light, i_light, v_heavy, i_heavy):
+    """Open-circuit rail and output resistance of the line through the pump's two points."""
+    values = (v_light, i_light, v_heavy, i_heavy)
+    if not all(np.isfinite(values)):
+        raise RunError("pump fit: a point is not a number")
+    if v_light <= v_heavy or i_heavy <= i_light or i_light <= 0:
+        raise RunError(f"pump fit: {i_light * 1e6:.4g} uA at {v_light:.4g} V and {i_heavy * 1e6:.4g} uA at "
+                       f"{v_heavy:.4g} V do not make a falling line")
+    resistance = (v_light - v_heavy) / (i_heavy - i_light)
+    return v_light + i_light * resistance, resistance
+
+
+def start_deck(header, netlist, stop):
+    return make_deck(os.path.join(ROOT, "model", "startup.sp"), header, netlist,
+                     {"t_en": START_EN, "tstop": stop, "i_load": LOAD_CURRENT, "sink_knee": SINK_KNEE})
+
+
+def passive_rail(work, header, netlist, delay):
+    """Rail of the transistors, charged through D1 to D4 alone, at the first pump edge after en."""
+    folder = os.path.join(work, "passive")
+
+    # Run 5 ns past the edge, because the stop time is printed to six digits and may round below it
+    run_spice("passive rail", start_deck(header, netlist, START_EN + delay + 5e-9), folder, [])
+    vectors = stress.read_raw(os.path.join(folder, "run.raw"))
+    if "v(rail)" not in vectors:
+        raise RunError("passive rail: run has no v(rail)")
+    return measure.value_at(np.asarray(vectors["time"]), np.asarray(vectors["v(rail)"]), START_EN + delay)
+
+
 def block_parameters(work, header, netlist):
-    """Model parameters from the block benches at this corner."""
+    """Model parameters from block runs at this corner, and the pump's two points."""
     osc = run_spice("oscillator", make_deck(os.path.join(ROOT, "benches", "osc.sp"), header, netlist),
-                    os.path.join(work, "osc"), ["period_ns", "i_vref_ua"])
+                    os.path.join(work, "osc"), ["period_ns", "duty_pct", "t_first_ns", "i_vref_ua"])
     period = osc["period_ns"] * 1e-9
 
-    # Pump clocked at the ring's frequency
-    pump = run_spice("pump", make_deck(os.path.join(ROOT, "benches", "pump.sp"), header, netlist,
-                                       {"fclk": 1 / period}),
-                     os.path.join(work, "pump"), ["pump_voc", "pump_rout_kohm"])
+    # Pump clocked at the ring's frequency and duty, rail held at two levels
+    pump = run_spice("pump", make_deck(os.path.join(ROOT, "model", "pump_fit.sp"), header, netlist,
+                                       {"fclk": 1 / period, "duty": osc["duty_pct"] / 100}),
+                     os.path.join(work, "pump"), ["pump_v_light", "pump_i_light_ua", "pump_v_heavy", "pump_i_heavy_ua"])
+    voc, rout = pump_line(pump["pump_v_light"], pump["pump_i_light_ua"] * 1e-6,
+                          pump["pump_v_heavy"], pump["pump_i_heavy_ua"] * 1e-6)
 
     trip = run_spice("comparator", make_deck(os.path.join(ROOT, "model", "trip.sp"), header, netlist,
                                              {"i_osc": osc["i_vref_ua"] * 1e-6}),
@@ -119,19 +156,26 @@ def block_parameters(work, header, netlist):
                        os.path.join(work, "drv"), ["t_rise_ns", "t_fall_ns", "i_rail_static_on_ua"])
     rail = run_spice("rail", make_deck(os.path.join(ROOT, "model", "rail.sp"), header, netlist),
                      os.path.join(work, "rail"), ["c_rail_pf", "r_rail_mohm"])
-    return {
+
+    # Passive level at the first pump edge, which comes at the third clock rise after en
+    first_edge = (osc["t_first_ns"] + 2 * osc["period_ns"]) * 1e-9
+    parameters = {
         "PERIOD_NS": osc["period_ns"],
-        "PUMP_VOC": pump["pump_voc"],
-        "PUMP_ROUT": pump["pump_rout_kohm"] * 1e3,
+        "PUMP_VOC": voc,
+        "PUMP_ROUT": rout,
         "TRIP": trip["trip"],
         "DELAY_FALL_NS": trip["delay_fall_ns"],
         "DELAY_RISE_NS": trip["delay_rise_ns"],
         "C_RAIL": rail["c_rail_pf"] * 1e-12,
         "R_RAIL": rail["r_rail_mohm"] * 1e6,
         "I_LOAD": LOAD_CURRENT + driver["i_rail_static_on_ua"] * 1e-6,
+        "SINK_KNEE": SINK_KNEE,
         "RISE_NS": driver["t_rise_ns"],
         "FALL_NS": driver["t_fall_ns"],
+        "RAIL_START": passive_rail(work, header, netlist, first_edge),
     }
+    points = {name: pump[name] for name in ("pump_v_light", "pump_i_light_ua", "pump_v_heavy", "pump_i_heavy_ua")}
+    return parameters, points
 
 
 def run_model(work, parameters, conditions, dump):
@@ -169,42 +213,99 @@ def read_record(path):
     return record
 
 
-def model_regulation(record):
-    """Mean rail and ripple over whole skip periods after the release, as the regulate bench takes them."""
-    time = record["time"]
-    released = time[np.argmax(record["release_sync"] > 0.5)]
-    if record["release_sync"][-1] < 0.5:
-        raise RunError("model: release_sync never rises")
-    falls = measure.trips(time, record["below"], record["clk"], 0.5)
-    falls = falls[falls > released]
-    start, stop, periods = measure.skip_window(falls, time[0], time[-1], "model regulate")
+def settling(time, rail, en, below, clock, released, level, what):
+    """Enable to 4.75 V, and the mean rail and ripple over whole skip periods from there on."""
+    t_en = measure.first_crossing(time, en, level, True, what=f"{what} en")
+    t_up = measure.first_crossing(time, rail, measure.RAIL_MIN, True, after=t_en, what=f"{what} rail")
+    falls = measure.trips(time, below, clock, level)
+    falls = falls[falls > max(released, t_up)]
+    start, stop, periods = measure.skip_window(falls, t_up, time[-1], what)
     grid = (time >= start) & (time <= stop)
     return {
-        "rail_mean": measure.average(time, record["rail"], start, stop),
-        "ripple_pp": float(np.ptp(record["rail"][grid])),
+        "t_en": t_en,
+        "t_rail": t_up - t_en,
+        "rail_mean": measure.average(time, rail, start, stop),
+        "ripple_pp": float(np.ptp(rail[grid])),
         "skip_periods": periods,
     }
 
 
+def model_settling(record):
+    time = record["time"]
+    if record["release_sync"][-1] < 0.5:
+        raise RunError("model: release_sync never rises")
+    released = float(time[np.argmax(record["release_sync"] > 0.5)])
+    return settling(time, record["rail"], record["en"], record["below"], record["clk"], released, 0.5, "model")
+
+
+def transistor_settling(vectors):
+    """Figures of the transistor run, which is void if a controller flop misbehaved."""
+    run = measure.Run(vectors, ("rail", "en", "below", "clock", "vdd", *measure.CONTROLLER))
+    released = measure.check_controller(run)
+    figures = settling(run.time, run.rail, run.en, run.below, run.clock, released, run.logic, "transistors")
+    return figures, run
+
+
+def errors(model, transistors):
+    for name in ("t_rail", "rail_mean"):
+        if not (np.isfinite(model[name]) and np.isfinite(transistors[name])):
+            raise RunError(f"{name} is not a number")
+    if transistors["t_rail"] <= 0:
+        raise RunError("transistors: no start-up time")
+    return {
+        "rail_error": abs(model["rail_mean"] - transistors["rail_mean"]),
+        "startup_error_pct": abs(model["t_rail"] - transistors["t_rail"]) / transistors["t_rail"] * 100,
+    }
+
+
+def compare_rails(record, model, run, transistors, path):
+    """Both rails against the time since en, written to a file and printed every COMPARE_STEP."""
+    span = min(record["time"][-1] - model["t_en"], run.time[-1] - transistors["t_en"])
+    after = np.arange(0.0, span, 10e-9)
+    model_rail = np.interp(model["t_en"] + after, record["time"], record["rail"])
+    transistor_rail = np.interp(transistors["t_en"] + after, run.time, run.rail)
+    np.savetxt(path, np.column_stack((after, model_rail, transistor_rail)), fmt="%.6e",
+               header="after_en model_rail transistor_rail", comments="")
+    every = int(round(COMPARE_STEP / 10e-9))
+    print("model: rail after en     model  transistors")
+    for when, ours, theirs in zip(after[::every], model_rail[::every], transistor_rail[::every]):
+        print(f"model: {when * 1e6:8.2f} us  {ours:8.4f}  {theirs:8.4f} V")
+
+
+def switch_ons(record):
+    """Switch-on times of every output in the record, with the output that switched."""
+    names = ["sw"] + [f"sw{index}" for index in range(1, OUTPUTS) if f"sw{index}" in record]
+    events = []
+    for output, name in enumerate(names):
+        events += [(float(on), output) for on in measure.crossings(record["time"], record[name], 0.5, rising=True)]
+    return sorted(events)
+
+
 def record_figures(record):
-    """Rail range after start-up, and the worst dip and recovery over every switch-on of the record."""
-    time, rail, sw = record["time"], record["rail"], record["sw"]
+    """Rail range after start-up, and the worst dip and recovery over every switch-on of any output."""
+    time, rail = record["time"], record["rail"]
     settled = time >= RECORD_SETTLE
     if not np.any(settled):
         raise RunError("record: shorter than its start-up")
-    ons = measure.crossings(time, sw, 0.5, rising=True)
-    if ons.size == 0:
+    events = switch_ons(record)
+    if not events:
         raise RunError("record: the switch never turns on")
-    dips, recoveries = [], []
-    for on in ons:
+
+    # Judge each switch-on up to the next one of any output
+    dips, recoveries, outputs = [], [], set()
+    for index, (on, output) in enumerate(events):
+        end = on + RECORD_AFTER
+        if index + 1 < len(events):
+            end = min(end, events[index + 1][0])
         before = (time >= on - 2e-6) & (time < on)
-        after = (time >= on) & (time < on + 20e-6)
-        if not np.any(before) or not np.any(after):
+        after = (time >= on) & (time < end)
+        if on - 2e-6 < time[0] or end > time[-1] or not np.any(before) or not np.any(after):
             continue
         prior = float(np.mean(rail[before]))
         dips.append(prior - float(np.min(rail[after])))
         outside = np.nonzero(np.abs(rail[after] - prior) > measure.RECOVER_BAND * prior)[0]
         recoveries.append(float(time[after][outside[-1]] - on) if outside.size else 0.0)
+        outputs.add(output)
     if not dips:
         raise RunError("record: no whole switch-on inside the record")
     return {
@@ -212,15 +313,19 @@ def record_figures(record):
         "record_rail_min": float(np.min(rail[settled])),
         "record_rail_max": float(np.max(rail[settled])),
         "record_switch_ons": len(dips),
+        "record_outputs": len(outputs),
         "record_dip_max": max(dips),
         "record_recover_us": max(recoveries) * 1e6,
     }
 
 
-def print_parameters(parameters):
+def print_parameters(parameters, points):
     print(f"period_ns = {parameters['PERIOD_NS']:.6g}")
+    for name, value in points.items():
+        print(f"{name} = {value:.6g}")
     print(f"pump_voc = {parameters['PUMP_VOC']:.6g}")
     print(f"pump_rout_kohm = {parameters['PUMP_ROUT'] / 1e3:.6g}")
+    print(f"rail_passive = {parameters['RAIL_START']:.6g}")
     print(f"trip = {parameters['TRIP']:.6g}")
     print(f"delay_fall_ns = {parameters['DELAY_FALL_NS']:.6g}")
     print(f"delay_rise_ns = {parameters['DELAY_RISE_NS']:.6g}")
@@ -233,13 +338,13 @@ def print_parameters(parameters):
 
 def main_record(work, header, netlist):
     try:
-        parameters = block_parameters(work, header, netlist)
+        parameters, points = block_parameters(work, header, netlist)
         dump = os.path.join(work, "model", "record.txt")
         figures = record_figures(run_model(os.path.join(work, "model"), parameters, RECORD, dump))
-    except (RunError, measure.MeasureError, OSError) as error:
+    except (RunError, measure.MeasureError, stress.StressError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print_parameters(parameters)
+    print_parameters(parameters, points)
     print(f"model: record in {dump}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -247,7 +352,7 @@ def main_record(work, header, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model mean rail against the transistors' at one corner")
+    parser = argparse.ArgumentParser(description="model start-up and mean rail against the transistors' at one corner")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     parser.add_argument("--record", action="store_true", help="run the 1 ms record at 10 kHz instead")
     args = parser.parse_args(argv)
@@ -260,34 +365,43 @@ def main(argv=None):
     if args.record:
         return main_record(work, header, netlist)
 
+    startup = None
     try:
         # Start the transistor run, which takes longest
-        regulate_folder = os.path.join(work, "regulate")
-        regulate = start_spice("regulate", make_deck(os.path.join(ROOT, "benches", "regulate.sp"), header, netlist),
-                               regulate_folder)
+        startup_folder = os.path.join(work, "startup")
+        startup = start_spice("start-up", start_deck(header, netlist, START_STOP), startup_folder)
 
-        # Model parameters and the model's run
-        parameters = block_parameters(work, header, netlist)
-        record = run_model(os.path.join(work, "model"), parameters, REGULATE,
-                           os.path.join(work, "model", "regulate.txt"))
-        model = model_regulation(record)
+        # Model parameters and the model's run, over the same time after en
+        parameters, points = block_parameters(work, header, netlist)
+        conditions = {"LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 0.0, "SW_OUTPUTS": 1,
+                      "STOP_NS": MODEL_EN_NS + (START_STOP - START_EN) * 1e9}
+        record = run_model(os.path.join(work, "model"), parameters, conditions,
+                           os.path.join(work, "model", "startup.txt"))
+        model = model_settling(record)
 
         # Transistors, pump extracted
-        finish_spice("regulate", regulate, regulate_folder, [])
-        transistors = measure.measure("regulate", stress.read_raw(os.path.join(regulate_folder, "run.raw")))
+        finish_spice("start-up", startup, startup_folder, [])
+        transistors, run = transistor_settling(stress.read_raw(os.path.join(startup_folder, "run.raw")))
+        compare_rails(record, model, run, transistors, os.path.join(work, "compare.txt"))
+        result = errors(model, transistors)
     except (RunError, measure.MeasureError, stress.StressError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        # Stop the transistor run when a block run failed before it ended
+        if startup is not None and startup.poll() is None:
+            startup.kill()
+            startup.wait()
 
     # Report
-    print_parameters(parameters)
-    print(f"model_rail_mean = {model['rail_mean']:.6g}")
-    print(f"model_ripple_pp = {model['ripple_pp']:.6g}")
-    print(f"model_skip_periods = {model['skip_periods']}")
-    print(f"rail_mean = {transistors['rail_mean']:.6g}")
-    print(f"ripple_pp = {transistors['ripple_pp']:.6g}")
-    print(f"skip_periods = {transistors['skip_periods']}")
-    print(f"rail_error = {abs(model['rail_mean'] - transistors['rail_mean']):.6g}")
+    print_parameters(parameters, points)
+    for prefix, figures in (("model_", model), ("", transistors)):
+        print(f"{prefix}t_rail_us = {figures['t_rail'] * 1e6:.6g}")
+        print(f"{prefix}rail_mean = {figures['rail_mean']:.6g}")
+        print(f"{prefix}ripple_pp = {figures['ripple_pp']:.6g}")
+        print(f"{prefix}skip_periods = {figures['skip_periods']}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -7,28 +7,31 @@ module tb_model;
   // Block parameters, set with iverilog -P from block runs
   parameter real STEP_NS       = 0.2;
   parameter real PERIOD_NS     = 50.0;
-  parameter real PUMP_VOC      = 10.0;
-  parameter real PUMP_ROUT     = 6.25e3;
+  parameter real PUMP_VOC      = 8.4;
+  parameter real PUMP_ROUT     = 4.6e3;
   parameter real TRIP          = 4.95;
   parameter real DELAY_FALL_NS = 10.0;
   parameter real DELAY_RISE_NS = 10.0;
   parameter real C_RAIL        = 470e-12;
   parameter real R_RAIL        = 880e3;
   parameter real I_LOAD        = 20e-6;
+  parameter real SINK_KNEE     = 0.05;
   parameter real RISE_NS       = 75.0;
   parameter real FALL_NS       = 20.0;
 
   // Conditions
-  parameter real RAIL_START = 4.95;
-  parameter real LOAD_START = 4.95;
-  parameter real EN_NS      = 50.1;    // en rises, off the 0.2 ns step
-  parameter real SW_NS      = 0.0;     // sw rises, then toggles every SW_HALF_NS when that is set
-  parameter real SW_HALF_NS = 0.0;
-  parameter real STOP_NS    = 6000.0;
-  parameter real DUMP_NS    = 0.5;
+  parameter real RAIL_START    = 4.95;
+  parameter real LOAD_START    = 4.95;
+  parameter real EN_NS         = 50.1;    // en rises, off the 0.2 ns step
+  parameter real SW_NS         = 0.0;     // sw[0] rises, then toggles every SW_HALF_NS when that is set
+  parameter real SW_HALF_NS    = 0.0;
+  parameter real SW_STAGGER_NS = 0.0;     // each further output starts this much after the one before
+  parameter int  SW_OUTPUTS    = 1;       // outputs that switch, from output 0
+  parameter real STOP_NS       = 6000.0;
+  parameter real DUMP_NS       = 0.5;
 
   logic en;
-  logic sw = 1'b0;
+  logic [4:0] sw = '0;
   wire  clk;
   wire  below;
   wire  pump_clk;
@@ -48,6 +51,7 @@ module tb_model;
     .C_RAIL        (C_RAIL),
     .R_RAIL        (R_RAIL),
     .I_LOAD        (I_LOAD),
+    .SINK_KNEE     (SINK_KNEE),
     .RISE_NS       (RISE_NS),
     .FALL_NS       (FALL_NS),
     .RAIL_START    (RAIL_START),
@@ -69,11 +73,15 @@ module tb_model;
     #(EN_NS) en = 1'b1;
   end
 
-  // Switch command
-  initial begin
-    #(SW_NS) sw = 1'b1;
-    if (SW_HALF_NS > 0.0)
-      forever #(SW_HALF_NS) sw = ~sw;
+  // Switch commands
+  for (genvar k = 0; k < 5; k++) begin : command
+    initial begin
+      if (k < SW_OUTPUTS) begin
+        #(SW_NS + k * SW_STAGGER_NS) sw[k] = 1'b1;
+        if (SW_HALF_NS > 0.0)
+          forever #(SW_HALF_NS) sw[k] = ~sw[k];
+      end
+    end
   end
 
   // Write the record
@@ -81,11 +89,13 @@ module tb_model;
     if (!$value$plusargs("dump=%s", dump_name)) dump_name = "model.txt";
     dump = $fopen(dump_name, "w");
     if (dump == 0) $fatal(1, "cannot open %s", dump_name);
-    $fdisplay(dump, "time rail load en sw clk below pump_clk pgood release_sync");
+    // Output 0 keeps the plain load and sw columns
+    $fdisplay(dump, "time rail load en sw clk below pump_clk pgood release_sync load1 load2 load3 load4 sw1 sw2 sw3 sw4");
     $display("model: %0.1f us to %s", STOP_NS / 1000.0, dump_name);
     while ($realtime < STOP_NS) begin
-      $fdisplay(dump, "%.7e %.6f %.6f %b %b %b %b %b %b %b", $realtime * 1e-9, dut.rail, dut.load, en, sw,
-                clk, below, pump_clk, pgood, dut.ctrl.release_sync);
+      $fdisplay(dump, "%.7e %.6f %.6f %b %b %b %b %b %b %b %.6f %.6f %.6f %.6f %b %b %b %b", $realtime * 1e-9,
+                dut.rail, dut.load[0], en, sw[0], clk, below, pump_clk, pgood, dut.ctrl.release_sync,
+                dut.load[1], dut.load[2], dut.load[3], dut.load[4], sw[1], sw[2], sw[3], sw[4]);
       #(DUMP_NS);
     end
     $fclose(dump);

@@ -11,7 +11,8 @@ import run as model_run  # noqa: E402
 
 STEP = 1e-9
 PERIOD = 50e-9
-NAMES = "time rail load en sw clk below pump_clk pgood release_sync".split()
+NAMES = ("time rail load en sw clk below pump_clk pgood release_sync load1 load2 load3 load4 sw1 sw2 sw3 sw4"
+         .split())
 
 
 def record_file(path, columns):
@@ -22,17 +23,24 @@ def record_file(path, columns):
             handle.write(" ".join(str(value) for value in row) + "\n")
 
 
-def regulation(stop=6e-6, skip=1.5e-6, low=4.95, high=5.05, release=0.2e-6):
-    """Rail that jumps from low to high at every trip and droops back linearly over one skip period."""
+def startup(t_rail=2e-6, stop=8e-6, skip=1.5e-6, low=4.95, high=5.05, enable=0.1e-6, release=0.25e-6,
+            start=0.75):
+    """Rail that ramps linearly from en to the top of its band, then jumps to the top at every trip and droops back."""
     time = np.arange(0.0, stop, STEP)
     clock = ((time % PERIOD) < PERIOD / 2).astype(float)
-    phase = time % skip
-    rail = high - (high - low) * phase / skip
-    below = (phase > skip - 100e-9).astype(float)
+    slope = (4.75 - start) / t_rail
+    top = enable + (high - start) / slope
+    ramp = start + slope * np.clip(time - enable, 0.0, None)
+    phase = (time - top) % skip
+    band = high - (high - low) * phase / skip
+    rail = np.where(time < top, ramp, band)
+    below = np.where(time < top, 1.0, (phase > skip - 100e-9).astype(float))
+    zeros = np.zeros_like(time)
     return {
-        "time": time, "rail": rail, "load": rail - 0.03, "en": np.ones_like(time), "sw": np.ones_like(time),
-        "clk": clock, "below": below, "pump_clk": np.zeros_like(time), "pgood": np.ones_like(time),
-        "release_sync": (time >= release).astype(float),
+        "time": time, "rail": rail, "load": rail - 0.03, "en": (time >= enable).astype(float),
+        "sw": np.ones_like(time), "clk": clock, "below": below, "pump_clk": zeros, "pgood": np.ones_like(time),
+        "release_sync": (time >= release).astype(float), "load1": zeros, "load2": zeros, "load3": zeros,
+        "load4": zeros, "sw1": zeros, "sw2": zeros, "sw3": zeros, "sw4": zeros,
     }
 
 
@@ -62,7 +70,7 @@ def test_deck_without_the_parameter_fails(tmp_path):
 # Records
 
 def test_record_reads_known_values(tmp_path):
-    columns = regulation(stop=20e-9)
+    columns = startup(stop=20e-9)
     record_file(tmp_path / "record.txt", columns)
     record = model_run.read_record(str(tmp_path / "record.txt"))
     assert np.allclose(record["rail"], columns["rail"])
@@ -70,7 +78,7 @@ def test_record_reads_known_values(tmp_path):
 
 
 def test_record_with_unknown_logic_fails(tmp_path):
-    columns = regulation(stop=20e-9)
+    columns = startup(stop=20e-9)
     columns["pgood"] = ["x" if t > 5e-9 else 0 for t in columns["time"]]
     record_file(tmp_path / "record.txt", columns)
     with pytest.raises(model_run.RunError, match="pgood is unknown"):
@@ -84,60 +92,158 @@ def test_garbled_record_fails(tmp_path):
         model_run.read_record(str(path))
 
 
-# Model regulation
+# Pump line through two points
 
-def test_mean_of_a_sawtooth():
-    figures = model_run.model_regulation(regulation())
+def test_pump_line_known_answer():
+    voc, rout = model_run.pump_line(5.0, 500e-6, 2.5, 1000e-6)
+    assert rout == pytest.approx(5e3)
+    assert voc == pytest.approx(7.5)
+
+
+def test_pump_line_passes_through_both_points():
+    voc, rout = model_run.pump_line(5.0, 730.5e-6, 2.5, 1271.9e-6)
+    assert (voc - 5.0) / rout == pytest.approx(730.5e-6)
+    assert (voc - 2.5) / rout == pytest.approx(1271.9e-6)
+
+
+@pytest.mark.parametrize("points", [
+    (2.5, 1000e-6, 5.0, 500e-6),
+    (5.0, 1000e-6, 2.5, 500e-6),
+    (5.0, 0.0, 2.5, 1000e-6),
+    (5.0, float("nan"), 2.5, 1000e-6),
+])
+def test_pump_line_rejects_swapped_or_garbled_points(points):
+    with pytest.raises(model_run.RunError, match="pump fit"):
+        model_run.pump_line(*points)
+
+
+# Start-up and regulation
+
+def test_startup_time_and_mean_of_a_sawtooth():
+    figures = model_run.model_settling(startup(t_rail=2e-6))
+    assert figures["t_rail"] == pytest.approx(2e-6, abs=2e-9)
     assert figures["rail_mean"] == pytest.approx(5.0, abs=1e-3)
     assert figures["ripple_pp"] == pytest.approx(0.1, abs=1e-3)
-    assert figures["skip_periods"] == 2
+    assert figures["skip_periods"] == 3
 
 
 def test_mean_follows_the_sawtooth_level():
-    low = model_run.model_regulation(regulation(low=4.90, high=4.96))
-    high = model_run.model_regulation(regulation(low=5.04, high=5.10))
+    low = model_run.model_settling(startup(low=4.90, high=4.96))
+    high = model_run.model_settling(startup(low=5.04, high=5.10))
     assert low["rail_mean"] == pytest.approx(4.93, abs=1e-3)
     assert high["rail_mean"] == pytest.approx(5.07, abs=1e-3)
 
 
 def test_trips_before_the_release_are_not_counted():
-    early = model_run.model_regulation(regulation(release=0.2e-6))
-    late = model_run.model_regulation(regulation(release=1.6e-6))
-    assert early["skip_periods"] == 2
-    assert late["skip_periods"] == 1
+    early = model_run.model_settling(startup(release=0.25e-6))
+    late = model_run.model_settling(startup(release=3.0e-6))
+    assert early["skip_periods"] == 3
+    assert late["skip_periods"] == 2
 
 
 def test_no_release_fails():
-    columns = regulation()
+    columns = startup()
     columns["release_sync"] = np.zeros_like(columns["time"])
     with pytest.raises(model_run.RunError, match="release_sync never rises"):
-        model_run.model_regulation(columns)
+        model_run.model_settling(columns)
+
+
+def test_rail_that_never_starts_fails():
+    columns = startup()
+    columns["rail"] = np.full_like(columns["time"], 0.75)
+    with pytest.raises(model_run.measure.MeasureError, match="rail does not rise"):
+        model_run.model_settling(columns)
+
+
+def test_one_trip_after_startup_fails():
+    with pytest.raises(model_run.measure.MeasureError, match="two are needed"):
+        model_run.model_settling(startup(stop=3.5e-6))
+
+
+def test_transistor_run_without_controller_nets_fails():
+    columns = startup(stop=20e-9)
+    vectors = {"time": columns["time"], "v(rail)": columns["rail"], "v(en)": columns["en"]}
+    with pytest.raises(model_run.measure.MeasureError, match="missing"):
+        model_run.transistor_settling(vectors)
+
+
+# Errors against the transistors
+
+def test_errors_of_known_figures_in_both_orders():
+    transistors = {"t_rail": 2.0e-6, "rail_mean": 4.98}
+    slow = model_run.errors({"t_rail": 2.1e-6, "rail_mean": 4.95}, transistors)
+    fast = model_run.errors({"t_rail": 1.9e-6, "rail_mean": 5.01}, transistors)
+    assert slow["startup_error_pct"] == pytest.approx(5.0)
+    assert fast["startup_error_pct"] == pytest.approx(5.0)
+    assert slow["rail_error"] == pytest.approx(0.03)
+    assert fast["rail_error"] == pytest.approx(0.03)
+
+
+def test_errors_from_measured_startups():
+    model = model_run.model_settling(startup(t_rail=2.2e-6, low=4.96, high=5.06))
+    transistors = model_run.model_settling(startup(t_rail=2.0e-6))
+    result = model_run.errors(model, transistors)
+    assert result["startup_error_pct"] == pytest.approx(10.0, abs=0.2)
+    assert result["rail_error"] == pytest.approx(0.01, abs=1e-3)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ({"t_rail": float("nan"), "rail_mean": 5.0}, {"t_rail": 2e-6, "rail_mean": 5.0}),
+    ({"t_rail": 2e-6, "rail_mean": 5.0}, {"t_rail": 0.0, "rail_mean": 5.0}),
+])
+def test_errors_without_a_figure_fail(model, transistors):
+    with pytest.raises(model_run.RunError):
+        model_run.errors(model, transistors)
 
 
 # Record figures
 
-def switching(dip, recover):
-    """Rail at 5.0 V that dips by `dip` at each switch-on and returns linearly in `recover` s."""
+def switching(dips, recover=2e-6, stagger=20e-6):
+    """Five outputs each on for 50 us in 100 us, output k from 20 + k * stagger us, the rail dipping by dips[k] at
+    its switch-on and returning linearly in `recover` s."""
     time = np.arange(0.0, 300e-6, 10e-9)
-    sw = (((time - 20e-6) % 100e-6) < 50e-6) & (time >= 20e-6)
     rail = np.full_like(time, 5.0)
-    for on in (20e-6, 120e-6, 220e-6):
-        span = (time >= on) & (time < on + recover)
-        rail[span] = 5.0 - dip * (1 - (time[span] - on) / recover)
-    return {"time": time, "rail": rail, "sw": sw.astype(float)}
+    columns = {"time": time}
+    for output, dip in enumerate(dips):
+        first = 20e-6 + output * stagger
+        on = (((time - first) % 100e-6) < 50e-6) & (time >= first)
+        columns["sw" if output == 0 else f"sw{output}"] = on.astype(float)
+        for edge in np.arange(first, time[-1], 100e-6):
+            span = (time >= edge) & (time < edge + recover)
+            rail[span] = np.minimum(rail[span], 5.0 - dip * (1 - (time[span] - edge) / recover))
+    columns["rail"] = rail
+    return columns
 
 
 def test_record_dip_and_recovery():
-    figures = model_run.record_figures(switching(dip=0.3, recover=2e-6))
+    figures = model_run.record_figures(switching([0.3]))
     assert figures["record_switch_ons"] == 3
+    assert figures["record_outputs"] == 1
     assert figures["record_dip_max"] == pytest.approx(0.3, abs=1e-3)
     # Back inside 3% (0.15 V) halfway through the linear return
     assert figures["record_recover_us"] == pytest.approx(1.0, abs=0.02)
     assert figures["record_rail_min"] == pytest.approx(4.7, abs=1e-3)
 
 
+def test_record_of_five_outputs_counts_every_switch_on():
+    figures = model_run.record_figures(switching([0.1] * 5))
+    # The switch-on at 280 us has no whole 20 us after it
+    assert figures["record_outputs"] == 5
+    assert figures["record_switch_ons"] == 13
+    assert figures["record_dip_max"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("deepest", [0, 3])
+def test_record_picks_the_deepest_dip_of_any_output(deepest):
+    dips = [0.1] * 5
+    dips[deepest] = 0.3
+    figures = model_run.record_figures(switching(dips))
+    assert figures["record_dip_max"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["record_recover_us"] == pytest.approx(1.0, abs=0.02)
+
+
 def test_record_without_switching_fails():
-    columns = switching(dip=0.3, recover=2e-6)
+    columns = switching([0.3])
     columns["sw"] = np.zeros_like(columns["time"])
     with pytest.raises(model_run.RunError, match="never turns on"):
         model_run.record_figures(columns)
