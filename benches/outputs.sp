@@ -29,6 +29,9 @@ rsw4 sw4_s sw4 1k
 iload4 load4 0 pwl(0 0 {t_others} 0 {t_others+1n} 20u {t_off} 20u {t_off+1n} 0 {t_on} 0 {t_on+1n} 20u)
 .include threshold.sp
 
+* Start output 0 off, like the others
+.ic v(xdut.xdrv0.shift_b)=4.95 v(xdut.xdrv0.pu_gate)=4.95
+
 .tran 0.5n 10u 0 0.5n uic
 
 .control

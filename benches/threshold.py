@@ -6,6 +6,7 @@ import os
 TRIP = 4.95
 UNITS = 33
 TAP_UNIT = 8
+OFF_OUTPUTS = (1, 2, 3, 4)
 
 
 def main():
@@ -24,7 +25,12 @@ def main():
         "",
         "* Set the pump nodes near their stopped state, before phase B rises with the supplies",
         ".ic v(xdut.xpump.n1)={vddh-0.35} v(xdut.xpump.n2)={vddh-0.85} v(xdut.xpump.n3)={vddh+0.6}",
+        "",
+        "* Set the drivers of outputs 1 to 4 off, with their pull-up gates at the rail",
+        "* From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.",
     ]
+    for output in OFF_OUTPUTS:
+        lines.append(f".ic v(xdut.xdrv{output}.shift_b)={TRIP} v(xdut.xdrv{output}.pu_gate)={TRIP}")
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "threshold.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
