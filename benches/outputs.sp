@@ -3,7 +3,7 @@
 .include supplies.sp
 
 * Command times
-.param t_others=0.5u t_first=3u t_off=5u t_on=5.5u
+.param t_others=0.3u t_first=2u t_off=3.2u t_on=3.7u
 
 * Enable rises with the supplies
 ven en_s 0 pwl(0 0 100n {vdd})
@@ -30,9 +30,9 @@ iload4 load4 0 pwl(0 0 {t_others} 0 {t_others+1n} 20u {t_off} 20u {t_off+1n} 0 {
 .include threshold.sp
 
 * Start output 0 off, like the others
-.ic v(xdut.xdrv0.shift_b)=4.95 v(xdut.xdrv0.pu_gate)=4.95
+.ic v(xdut.xdrv0.shift_b)=4.93 v(xdut.xdrv0.pu_gate)=4.93
 
-.tran 0.5n 10u 0 0.5n uic
+.tran 0.5n 7.2u 0 0.5n uic
 
 .control
 run

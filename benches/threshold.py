@@ -3,7 +3,8 @@
 
 import os
 
-TRIP = 4.95
+# Start 20 mV under the trip (4.949 to 4.952 V), so that one burst fires at once at every corner
+RAIL_START = 4.93
 UNITS = 33
 TAP_UNIT = 8
 OFF_OUTPUTS = (1, 2, 3, 4)
@@ -11,13 +12,13 @@ OFF_OUTPUTS = (1, 2, 3, 4)
 
 def main():
     names = ["v(xdut.tap)" if k == TAP_UNIT else f"v(xdut.xdiv.n{k})" for k in range(1, UNITS)]
-    values = [(name, TRIP * k / UNITS) for k, name in enumerate(names, start=1)]
+    values = [(name, RAIL_START * k / UNITS) for k, name in enumerate(names, start=1)]
     lines = [
         "* budboost rail at the comparator threshold",
         "* Written by benches/threshold.py",
         "",
-        "* Set the rail, the divider ladder and the tap to the trip voltage and its fractions",
-        f".ic v(rail)={TRIP}",
+        "* Set the rail just under the trip, and the divider ladder and the tap to its fractions",
+        f".ic v(rail)={RAIL_START}",
     ]
     for start in range(0, len(values), 4):
         lines.append(".ic " + " ".join(f"{name}={value:.4f}" for name, value in values[start:start + 4]))
@@ -30,7 +31,7 @@ def main():
         "* From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.",
     ]
     for output in OFF_OUTPUTS:
-        lines.append(f".ic v(xdut.xdrv{output}.shift_b)={TRIP} v(xdut.xdrv{output}.pu_gate)={TRIP}")
+        lines.append(f".ic v(xdut.xdrv{output}.shift_b)={RAIL_START} v(xdut.xdrv{output}.pu_gate)={RAIL_START}")
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "threshold.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")

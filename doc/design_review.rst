@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation (S1 and R1 to R8). The first whole circuit was reviewed from its netlists and the waveforms of its sign-off runs, with a few runs at other simulator settings (R9 and R10), and the plan for the drawn pump core and the model was reviewed by reading alone (R11 to R15). Each finding below was worked through a concrete failing case, and the design or the plan was changed before the work it concerns. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation (S1 and R1 to R8). The first whole circuit was reviewed from its netlists and the waveforms of its sign-off runs, with a few runs at other simulator settings (R9 and R10), the plan for the drawn pump core and the model was reviewed by reading alone (R11 to R15), the signed-off circuit was reviewed from a clean-clone CI run (R16 to R19), and the plan for five outputs and a programmable rail by reading and arithmetic alone (R20 to R22, of which R20 belongs to the programmable rail and is not yet built). Each finding below was worked through a concrete failing case, and the design or the plan was changed before the work it concerns. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +94,47 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
      - ``doc/crossings.rst``.
 
 The start-up crossing of R6 was run outside CI with ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98`` (ss, -40 C, VDDH 3.0 V, VDD 1.98 V). With the drawn pump core extracted, every other block on its schematic and the 0.5 ns step limit of R9, it gave a ``t_rail`` of 3.02 us, inside the 5 us that the review asked for, and a settled rail of 4.994 V. With the reservoir at 550 pF the same run gave 3.64 us and 4.965 V. The slowest ring of all the runs is not at that crossing but at ff and 105 C with resistors and capacitors high and VDD at 1.98 V (12.55 MHz, ``doc/crossings.rst``).
+
+Five outputs and the review's repairs
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - In every whole-circuit run the gap-delay nodes of ``bb_nol`` fell to -0.49 to -0.68 V at every edge, the phase-path latch nodes ``lsb`` to -0.51 to -0.59 V, and ``phase_b`` rose 0.33 V above VDD at ff_hot, so drain junctions injected charge into the substrate beside the pump's deep n-wells and the comparator.
+     - major
+     - Each slow delay stage of ``bb_nol`` drives a MIM through a res_high_po resistor, and the delayed inputs drive the outer pMOS of the non-overlap latch. The level shifter of ``bb_phase`` has an overlap drive, so each input nMOS turns off only after the other has flipped the latch, and the pull-up's predriver runs from the last stage's supply. The drawn core follows. ``bb_drv`` was found to lift its NAND outputs 0.34 V above VDD in the same scan, and holds them with a 17 fF nMOS capacitor each. ``tools/stress.py`` prints ``junction_forward`` over every MOS whose body is vss, vdd, vddh or the rail, transfer devices and the controller's kit cells aside (their worst is printed apart as ``junction_forward_cells``).
+     - Own rows ``junction_forward_startup``, ``junction_forward_regulate``, ``junction_forward_switchon`` and ``junction_forward_outputs`` (at most 0.3 V, every corner); ``tests/test_stress.py`` (an nMOS and a pMOS with known answers, both orders, the supply ramp, a transfer device, a kit cell, a missing node, a missing supply); ``signoff/bb_pump.toml`` for DRC, LVS and ``pump_function``.
+   * - R17
+     - ``signoff/pending`` held two crossing cases under 'tool:' reasons, though both are met.
+     - minor
+     - Both left the list, and ``doc/crossings.rst`` keeps their records.
+     - ``signoff/pending``.
+   * - R18
+     - ``make tt`` and ``make plots`` needed numpy, klayout and matplotlib, which only ``.ci/run`` installed, and matplotlib nothing.
+     - minor
+     - A ``setup`` target installs numpy, pytest, klayout and matplotlib. ``make tt``, ``make test``, ``make layout``, ``make plots`` and ``.ci/run`` depend on it.
+     - ``make test`` and ``make tt`` in a clean clone with an empty HOME and a fresh virtual environment.
+   * - R19
+     - At tt the model's rail passed 4.75 V 3.24 us after enable against 1.95 us on transistors, because the model started at 0 V and took one linear Voc and Rout at 25 uA.
+     - major
+     - The pump is fitted through its current with the rail held at 3.0 V and at 5.0 V, and the model starts from the rail's passive level at the first pump edge. The model bench's transistor run is one start-up from zero with output 0 on that runs on into regulation, and gives both ``rail_error`` and ``startup_error_pct``.
+     - Own row ``model_startup_error`` (at most 10%, every corner); ``model_error``; ``tests/test_model.py``.
+   * - R21
+     - A bench that starts at the threshold could start with junctions forward-biased and a wrong first burst, because nodes that no ``.ic`` sets start at 0 V under ``uic``.
+     - major
+     - ``junction_forward`` is judged once every supply is within 5% of its final value. ``benches/threshold.py`` presets the ladder, the pump and the drivers of outputs 1 to 4 in their off state, because with their pull-up gates at 0 V they charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst. ``switchon`` and ``outputs`` also preset output 0 off.
+     - ``junction_forward`` in ``regulate``, ``switchon`` and ``outputs``; ``model_error``.
+   * - R22
+     - The planned five-output and mode benches as separate decks, and a second transistor run in the model bench, would bring CI near its 30 minutes.
+     - major
+     - One ``outputs`` deck a corner holds every five-output figure, and the model bench's one transistor run gives both model figures.
+     - CI time recorded with each change.
+

@@ -1,6 +1,6 @@
 # budboost datasheet
 
-budboost makes an untrimmed 5.0 V gate-drive rail from a 3.0 to 3.6 V input on SKY130 and switches it onto the gate of a high-side load switch at up to 10 kHz. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, charges 24 pF MIM flying capacitors from two non-overlapping phases into a 550 pF MIM reservoir. A current-starved ring oscillator clocks the pump near 20 MHz. A two-stage comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd samples it on every falling clock edge and passes whole clock pulses to the pump while the rail is low. A 5 V level shifter drives a pMOS pull-up and an nMOS pull-down onto the load node.
+budboost makes an untrimmed 5.0 V gate-drive rail from a 3.0 to 3.6 V input on SKY130 and switches it onto the gate of a high-side load switch at up to 10 kHz. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, charges 24 pF MIM flying capacitors from two non-overlapping phases into a 550 pF MIM reservoir. A current-starved ring oscillator clocks the pump near 20 MHz. A two-stage comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd samples it on every falling clock edge and passes whole clock pulses to the pump while the rail is low. Five drivers, one for each output, each take their own switch command and switch the rail onto the gate of a high-side load switch through a 5 V level shifter, a pMOS pull-up and an nMOS pull-down.
 
 ## Ports
 
@@ -12,10 +12,10 @@ The order below is the order of the `budboost` subcircuit in `spice/budboost.spi
 | `vdd` | supply | 1.62 to 1.98 V | Oscillator, comparator, controller and phase path B |
 | `vss` | ground | 0 V | Common ground and substrate |
 | `vref` | input | 1.2 V | Reference, fed through 100 ohm in every bench, at most 7.6 uA drawn in regulation |
-| `en` | input | 1.8 V logic | Enable. Low stops the oscillator and the pump, clears the controller and pulls the load low |
-| `sw` | input | 1.8 V logic | Switch command, high turns the load switch on |
+| `en` | input | 1.8 V logic | Enable. Low stops the oscillator and the pump, clears the controller and pulls every load low |
+| `sw0` to `sw4` | input | 1.8 V logic | Switch commands, one for each output; high turns that load switch on |
 | `rail` | output | 5.0 V | Regulated rail with its reservoir |
-| `load` | output | 0 V or the rail | Gate of the load switch |
+| `load0` to `load4` | output | 0 V or the rail | Gates of the five load switches |
 | `pgood` | output | 1.8 V logic | High from the first trip of the comparator after enable until `en` falls |
 
 ## Operating conditions
@@ -25,8 +25,8 @@ The order below is the order of the `budboost` subcircuit in `spice/budboost.spi
 | VDDH | 3.0 | 3.3 | 3.6 | V |
 | VDD | 1.62 | 1.8 | 1.98 | V |
 | Temperature | -40 | 25 | 105 | C |
-| Load on `load` | | 20 pF, and 20 uA while on | | |
-| Switching rate of `sw` | | | 10 | kHz |
+| Load on each of `load0` to `load4` | | 20 pF, and 20 uA while on | | |
+| Switching rate of each `swK` | | | 10 | kHz |
 
 The three sign-off corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 3.6 V, 105 C, resistors and capacitors low).
 
@@ -34,7 +34,7 @@ The three sign-off corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, 
 
 When `en` rises the ring starts within one period, and two flops release the controller on the following rising clock edges. The pump then runs every cycle until the rail passes the comparator's trip of about 4.95 V. `pgood` rises at the first falling clock edge that samples the comparator low. From then on the controller passes a clock pulse to the pump only when the last falling-edge sample found the rail below the trip, so the rail rises by one pump cycle and droops on its load until the next trip. At ff_hot every burst is a single cycle.
 
-When `sw` rises, the driver charges the 20 pF gate from the rail in about 75 ns. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. In every CI run the rail stayed within 3% of its prior mean. When `en` falls, the clock stops low, every controller flop clears, the pump stops and the load is pulled low.
+When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, a dip of about 160 mV. All five switching on at once take about 500 pC, and the rail dips by 0.6 to 0.75 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.6 to 1.1 us. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low.
 
 ## Results
 
@@ -134,7 +134,7 @@ These stand in `signoff/pending`. None of them is a row of the specification.
 
 ## Using budboost
 
-Instantiate the `budboost` subcircuit from `spice/budboost.spice`, with the leaf blocks of `spice/` and the controller netlist that `make ctrl` writes into `build/`. Drive `vref` from a source that holds 1.2 V while it supplies up to 7.6 uA, and give `en` and `sw` full 1.8 V logic levels. Keep `en` low until both supplies are up, because the controller's flops power up in no known state.
+Instantiate the `budboost` subcircuit from `spice/budboost.spice`, with the leaf blocks of `spice/` and the controller netlist that `make ctrl` writes into `build/`. Drive `vref` from a source that holds 1.2 V while it supplies up to 7.6 uA, and give `en` and every switch command full 1.8 V logic levels. An output that you do not use must have its command tied low. Keep `en` low until both supplies are up, because the controller's flops power up in no known state.
 
 | Command | What it does |
 |---|---|
