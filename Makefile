@@ -49,8 +49,17 @@ tt: setup ctrl layout
 	signoff sim $(CONFIG) startup --corner tt
 
 # Every sign-off configuration
+# The pump core's configuration runs beside the whole circuit's on two cores, because it is short and the whole
+# circuit's runs fill the machine only part of the time. Each writes its own log, printed when both are done.
 signoff: ctrl layout
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	mkdir -p build/logs
+	@echo "signoff: signoff/budboost.toml and signoff/bb_pump.toml side by side, logs in build/logs"
+	signoff run -j 2 signoff/bb_pump.toml > build/logs/signoff_bb_pump.log 2>&1 & pump=$$!; \
+	signoff run signoff/budboost.toml > build/logs/signoff_budboost.log 2>&1; whole=$$?; \
+	wait $$pump; core=$$?; \
+	cat build/logs/signoff_budboost.log build/logs/signoff_bb_pump.log; \
+	echo "signoff/budboost.toml exit $$whole, signoff/bb_pump.toml exit $$core"; \
+	test $$whole -eq 0 -a $$core -eq 0
 
 clean:
 	rm -rf build

@@ -10,7 +10,7 @@ vsw0 sw0_s 0 pwl(0 0 100n {vdd})
 rsw0 sw0_s sw0 1k
 iload0 load0 0 20u
 .include threshold.sp
-.ic v(load0)=4.93
+.ic v(load0)=4.945
 
 .tran 0.5n 6u 0 0.5n uic
 

@@ -14,7 +14,7 @@ iload0 load0 0 pwl(0 0 1u 0 1.001u 20u 7.5u 20u 7.501u 0)
 .include threshold.sp
 
 * Start output 0 off, like the others
-.ic v(xdut.xdrv0.shift_b)=4.93 v(xdut.xdrv0.pu_gate)=4.93
+.ic v(xdut.xdrv0.shift_b)=4.945 v(xdut.xdrv0.pu_gate)=4.945
 
 .tran 0.5n 8u 0 0.5n uic
 

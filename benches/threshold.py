@@ -3,8 +3,8 @@
 
 import os
 
-# Start 20 mV under the trip (4.949 to 4.952 V), so that one burst fires at once at every corner
-RAIL_START = 4.93
+# Start just under the trip (4.949 to 4.952 V), so that one burst fires at once at every corner
+RAIL_START = 4.945
 UNITS = 33
 TAP_UNIT = 8
 OFF_OUTPUTS = (1, 2, 3, 4)

@@ -178,3 +178,15 @@ Model rail started at the wrong passive level
 ---------------------------------------------
 
 The passive level was first read at the rise of ``en``, but the rail is still charging through D1 to D4 at about 1 V/us then (0.59 V at ``en`` and 0.73 V at the first pump edge at tt). The model now starts the rail at its level at the first pump edge, from a run of ``model/startup.sp`` stopped 5 ns past that edge. A first version stopped exactly at the edge, and the stop time, printed to six digits, could round to just before it, so the read failed.
+
+Off drivers charging their loads at the start of a threshold bench
+------------------------------------------------------------------
+
+With five drivers, ``regulate`` at tt gave 0.405 mW against 0.360 mW with one, and ``switchon`` a cycle energy of 1.2 nJ against 0.58 nJ, although the rail's droop between bursts was the same. The benches that start at the threshold set the rail, the ladder and the pump nodes, but every other node started at 0 V under ``uic``. The pull-up gates of the four off drivers therefore started low, their pull-ups charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst, which added a short skip period to the measured window. ``benches/threshold.py`` now presets the level shifter and the pull-up gate of the drivers of outputs 1 to 4 in their off state, and ``switchon`` and ``outputs`` preset output 0 off as well.
+
+With that preset, ``switchon`` at ss_cold failed with no burst before switch-on. The rail started at 4.95 V, just above the 4.949 V trip at that corner, and without the sag nothing pulled it under the trip before 1 us. A start 20 mV under the trip made the first burst start from a rail lower than in steady regulation, so the first skip period of ``regulate`` was short and the power at tt read 0.384 mW. The threshold benches now start the rail at 4.945 V, under the trip at every corner by 4 to 7 mV, and ``regulate`` at tt gives 0.366 mW over three whole skip periods.
+
+Start-up runs past their time limit under load
+----------------------------------------------
+
+A sign-off run made while three crossing runs shared the machine stopped ``startup`` at ss_cold after its 15 minutes, although the same run takes about 8 minutes when the machine is not overloaded, because every run took about twice as long. The whole-circuit benches and the model bench may now take 25 minutes, which is still inside the 30 that a run may take.

@@ -57,11 +57,12 @@ The CI run took 16 minutes on 8 cores. Most of it went to `signoff run signoff/b
 | bb_osc | done | `osc` | done | not needed | not needed |
 | bb_nol | done | `shifters` (outside CI) | done | not needed | not needed |
 | bb_pump (bb_phase A and B, D1 to D4, C1 to C3) | done | `pump`, `phase_b`, `shifters` | done, extracted | drawn, DRC and LVS clean | capacitance, simulated in every bench |
-| bb_div | done | `div`, `offset` | done | not needed | not needed |
-| bb_cmp | done | `cmp`, `offset` | done | not needed | not needed |
-| bb_drv | done | `drv` | done | not needed | not needed |
+| bb_div | done | `div`, `offset` | done | planned, after the programmable rail | |
+| bb_cmp | done | `cmp`, `offset` | done | planned, after the programmable rail | |
+| bb_drv, five instances | done | `drv` | done, `outputs` for all five | planned, after the programmable rail | |
 | bb_ctrl | RTL, synthesised | `logic` (`dv/tb_logic.sv`, `dv/tb_ctrl_reset.sv`) | done, as kit cells | placed and routed by `flow` (not part of the analog top) | kit cells extracted |
-| Model | `model/bb_model.sv` around `rtl/bb_ctrl.sv` | `model`, `record` | compared with `regulate` at every corner | | |
+| Model, five outputs | `model/bb_model.sv` around `rtl/bb_ctrl.sv` | `model`, `record` | compared with a start-up from zero into regulation at every corner | | |
+| Programmable rail (bb_dis, switched bb_div, code logic) | not built | | | | |
 
 The drawn pump core is signed off on its own by `signoff run signoff/bb_pump.toml` (DRC in KLayout and Magic, LVS in Netgen, and the pump output with 25 uA of load on the extraction at every corner). The crossings of the supply, temperature and passives ranges that no corner covers are run outside CI, and `doc/crossings.rst` lists them with their commands and figures. The datasheet is `doc/datasheet.md`.
 
