@@ -32,7 +32,7 @@ iload4 load4 0 pwl(0 0 {t_others} 0 {t_others+1n} 20u {t_off} 20u {t_off+1n} 0 {
 * Start output 0 off, like the others
 .ic v(xdut.xdrv0.shift_b)=4.945 v(xdut.xdrv0.pu_gate)=4.945
 
-.tran 0.5n 7.2u 0 0.5n uic
+.tran 0.5n 6.5u 0 0.5n uic
 
 .control
 run

@@ -322,7 +322,7 @@ Note that the latch node ``ls`` of bb_phase is kicked 0.30 to 0.39 V below groun
 Whole circuit
 -------------
 
-S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). The table gives the runs with the reservoir at 550 pF, made after it was enlarged from 450 pF. The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs. The first round at 450 pF was also read back from each ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops. The runs at 550 pF were checked by that post-script and scanned for every node below -0.3 V.
+S2 and R6 were run as the start-up cases (the slowest ring, and the case of finding R6 in the Design review), and P1 as the ripple case (the fastest ring with the strongest pump). R6 is also the slowest case for all five outputs switching on at once. The start-up rows and the ``outputs`` row were run on commit bfe6dd9, after the junctions of bb_nol, bb_phase and bb_drv were mended and the top took five outputs (the ``outputs`` run then started its rail at 4.93 V, 20 mV lower than the committed benches). The ``regulate`` rows are from the runs with the reservoir at 550 pF, made after it was enlarged from 450 pF, before those changes, and were not run again. The post-script of each run checks the controller's flops and gated clock against their clock edges and inputs. The first round at 450 pF was also read back from each ``run.raw`` for the rail, both phases, the clocks, ``below`` and the flops. The runs at 550 pF were checked by that post-script and scanned for every node below -0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -334,12 +334,12 @@ S2 and R6 were run as the start-up cases (the slowest ring, and the case of find
      - Verdict
    * - R6
      - ``signoff sim signoff/budboost.toml startup --corner ss_cold --at vdd=1.98``
-     - t_rail 3.64 us, settled 4.965 V, lowest phase -0.114 V, residue 3.8%, gate stress 4.98 V
+     - t_rail 3.59 us, settled 4.989 V, lowest phase -0.117 V, residue 2.0%, gate stress 5.00 V, junction forward 0.21 V
      - met
    * - S2
      - ``signoff sim benches/crossings.toml startup --corner ff_hot_passives_high --at vddh=3.0``
-     - t_rail 3.08 us, settled 5.008 V, lowest phase -0.140 V, residue 8.2%, gate stress 5.02 V
-     - met, residue nearest its 10%
+     - t_rail 3.00 us, settled 5.003 V, lowest phase -0.146 V, residue 2.4%, gate stress 5.02 V, junction forward 0.21 V
+     - met
    * - P1
      - ``signoff sim signoff/budboost.toml startup --corner ff_hot --at vdd=1.62``
      - t_rail 1.00 us, settled 5.018 V, lowest phase -0.166 V, residue 1.6%, gate stress 5.04 V
@@ -356,6 +356,10 @@ S2 and R6 were run as the start-up cases (the slowest ring, and the case of find
      - ``signoff sim signoff/budboost.toml regulate --corner ff_hot --at vdd=1.62``
      - mean 4.991 V, ripple 89.8 mV, 0.361 mW, gate stress 5.04 V
      - met
+   * - R6
+     - ``signoff sim signoff/budboost.toml outputs --corner ss_cold --at vdd=1.98``
+     - t_recover5 1.01 us, slowest load to 90% 397 ns, t_rise0 66.7 ns, off output at most 3 uV, no wrong output, gate stress 5.06 V, junction forward 0.20 V
+     - met
 
 In the CI run on commit 9522015, ``startup`` at ss_cold gave a t_rail of 3.84 us and ``regulate`` at ff_hot a ripple of 97.5 mV on the same netlists, so no crossing is slower to start or has more ripple than those corners. Every burst in ``regulate`` was a single pump cycle, and no pump cycle was dropped. The residue of phase A in start-up at S2 is the thinnest phase margin of all the runs.
 
@@ -363,6 +367,6 @@ The first round of these runs, on the schematic pump with a 2 ns step limit, sho
 
 The waveforms also showed two things that the figures do not:
 
-- ``phase_b`` rises 0.15 to 0.35 V above VDD for about a nanosecond at the start of every fall, while the gate of path B's pull-up rises to VDDH. The drain of that pull-up is then forward biased to its body.
+- ``phase_b`` rose 0.15 to 0.35 V above VDD for about a nanosecond at the start of every fall, while the gate of path B's pull-up rose to VDDH. The pull-up's predriver now runs from VDD on path B, and ``phase_b`` stays within 0.21 V of VDD.
 - ``below`` rises to about 1 V while the supplies ramp and falls near 60 ns. The measurement counts trips only after the controller's release, so this glitch is no longer taken as the first trip.
-- The scan of the runs at 550 pF found the gap-delay nodes of bb_nol (``da1``, ``db1``, ``da3``, ``db3``) 0.38 to 0.68 V below ground and the latch node ``lsb`` of both phase paths 0.51 to 0.61 V below ground at every edge, in every run. Both stand unmended in ``signoff/pending`` (``nol_delay_kick``, ``phase_latch_kick``).
+- The scan of the runs at 550 pF found the gap-delay nodes of bb_nol (``da1``, ``db1``, ``da3``, ``db3``) 0.38 to 0.68 V below ground and the latch node ``lsb`` of both phase paths 0.51 to 0.61 V below ground at every edge, in every run. Both were mended (review finding R16), and ``junction_forward`` now reads at most 0.21 V in the start-up and five-output crossing runs above.

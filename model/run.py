@@ -23,7 +23,7 @@ OUTPUTS = 5
 
 # Transistor start-up into regulation, model/startup.sp
 START_EN = 200e-9
-START_STOP = 10e-6
+START_STOP = 8e-6
 MODEL_EN_NS = 50.1
 COMPARE_STEP = 0.5e-6
 
