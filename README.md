@@ -22,33 +22,48 @@ EN─┤ bb_osc  ├──────►│ bb_ctrl   ├───────�
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9522015, which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`. Both ended in `SIGNOFF PASS`. In every whole-circuit run the drawn pump core is simulated from its extraction (capacitance only), the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp and bb_drv from their schematics. The rise time and the power are taken on these same netlists. The corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, res and cap high) and ff_hot (1.98 V, 3.6 V, 105 C, res and cap low).
+The figures below come from the run of `.ci/run` on a clean clone of commit 5fdf8c9, which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`, both ending in `SIGNOFF PASS`. The rows of the `outputs` and `model` benches come from `signoff sim signoff/budboost.toml outputs` and `model` at each corner on commit 7cae6ed, after those two benches were shortened to keep CI inside 30 minutes. The `.ci/run` on the commit that added this text gave the same figures. In every whole-circuit run the drawn pump core is simulated from its extraction (capacitance only), the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp and the five bb_drv from their schematics. The corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, -40 C, res and cap high) and ff_hot (1.98 V, 3.6 V, 105 C, res and cap low).
 
 | Parameter | Bench | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Settled rail after start-up | startup | 4.966 (ss_cold) | 4.976 | 4.979 (ff_hot) | 4.75 to 5.25 | V |
-| Enable to rail above 4.75 V | startup | 1.46 (ff_hot) | 1.95 | 3.84 (ss_cold) | at most 6 | us |
-| Mean rail over whole skip periods | regulate | 4.965 (ss_cold) | 4.977 | 4.993 (ff_hot) | 4.75 to 5.25 | V |
-| Ripple, peak to peak | regulate | 53.2 (ss_cold) | 72.8 | 97.5 (ff_hot) | at most 250 | mV |
+| Settled rail after start-up | startup | 4.956 (ss_cold) | 4.963 | 5.017 (ff_hot) | 4.75 to 5.25 | V |
+| Enable to rail above 4.75 V | startup | 1.41 (ff_hot) | 1.95 | 3.90 (ss_cold) | at most 6 | us |
+| Mean rail over whole skip periods | regulate | 4.966 (ss_cold) | 4.977 | 4.992 (ff_hot) | 4.75 to 5.25 | V |
+| Ripple, peak to peak | regulate | 52.9 (ss_cold) | 70.0 | 96.8 (ff_hot) | at most 250 | mV |
 | Rail trip, one sigma of 30 mismatch samples | offset | 14.0 (ff_hot) | 14.1 | 14.5 (ss_cold) | at most 83.3 | mV |
 | Recovery after switch-on, to 3% | switchon | 0 | 0 | 0 | at most 5 | us |
-| Load rise, 10 to 90% | switchon | 66.9 (ss_cold) | 72.6 | 79.5 (ff_hot) | at most 200 | ns |
-| Regulation power, switch on | regulate | | 0.360 | | at most 1.1 | mW |
-| Energy of one on-off cycle | switchon | | 0.58 | | | nJ |
-| Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.12 (ff_hot, switchon) | at most 5.5 | V |
+| Load rise, 10 to 90% | switchon | 66.9 (ss_cold) | 72.6 | 79.3 (ff_hot) | at most 200 | ns |
+| Regulation power, output 0 on | regulate | | 0.366 | | at most 1.1 | mW |
+| Energy of one on-off cycle | switchon | | 0.62 | | | nJ |
+| Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
 | Largest drain-to-source voltage | startup, regulate, switchon | | | 5.12 (ff_hot, switchon) | at most 10.5 | V |
-| Model mean rail less the transistors' | model | 0.2 (ss_cold) | 6.9 | 9.8 (ff_hot) | at most 60 | mV |
+| Model mean rail less the transistors' | model | 0.3 (ss_cold) | 2.3 | 2.3 (tt) | at most 60 | mV |
 | Logic bench failures, unknown outputs after reset | logic | | 0, 0 | | 0 | |
 | Routing and antenna violations of the controller | flow | | 0 | | 0 | |
 | Setup and hold slack, slow corner, 5% derate | flow | | 3.90, 0.66 | | at least 0 | ns |
 | Setup and hold slack, fast corner, 5% derate | flow | | 5.26, 0.20 | | at least 0 | ns |
+| Pump output with 25 uA of load, clocked without a break (drawn core, extracted) | pump | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
+
+These rows are the project's own, beyond the specification.
+
+| Parameter | Bench | Min | Typ (tt) | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
 | Enable to rail above 4.75 V, ff_hot with VDD 1.62 V | startup | | | 1.00 | at most 6 | us |
-| Settled rail after start-up, ff_hot with VDD 1.62 V | startup | | | 5.018 | 4.75 to 5.25 | V |
-| Pump output with 25 uA of load, clocked without a break (drawn core, extracted) | pump | 7.87 (ss_cold) | 9.28 | 10.82 (ff_hot) | at least 5.25 | V |
+| Settled rail after start-up, ff_hot with VDD 1.62 V | startup | | | 5.006 | 4.75 to 5.25 | V |
+| Output 0 rise, 10 to 90%, outputs 1 to 4 on | outputs | 66.6 (ss_cold) | 75.0 | 82.0 (ff_hot) | at most 200 | ns |
+| Recovery after output 0 switches on, outputs 1 to 4 on | outputs | 0 (ss_cold) | 0.07 | 0.07 (tt) | at most 5 | us |
+| Recovery after all five switch on at once | outputs | 0.62 (ff_hot) | 0.64 | 1.11 (ss_cold) | at most 5 | us |
+| Slowest output from its command to 90% of the prior mean, all five at once | outputs | 340 (tt) | 340 | 433 (ss_cold) | at most 1000 | ns |
+| Highest off output while others switch | outputs | | 0.004 | 0.022 (ss_cold) | at most 100 | mV |
+| Outputs that differ from their command | outputs | 0 | 0 | 0 | 0 | |
+| Power, five outputs on, plus five on-off cycles at 10 kHz | outputs | | 1.47 | | at most 2.0 | mW |
+| Largest gate-to-terminal and drain-to-source voltage | outputs | | | 5.03, 5.04 (ff_hot) | at most 5.5, 10.5 | V |
+| Largest forward bias of a drain or source junction | startup, regulate, switchon, outputs | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
+| Model enable-to-4.75 V time less the transistors', in % of theirs | model | 3.8 (tt) | 3.8 | 4.4 (ff_hot) | at most 10 | % |
 
-The two rows with VDD at 1.62 V are a crossing of the project's own, where the ring runs fastest. From the same run, the goals give a highest mean rail plus three sigma of 5.036 V, a lowest mean rail less three sigma of 4.921 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.366 mW. Every stretch row is met: ripple at most 97.5 mV against 100 mV, and the mean rail within 4.965 to 4.993 V against 5.0 V plus or minus 2.5%. The drawn core is 253 by 297 um (75,111 um2). `doc/datasheet.md` gives the model's parameters at each corner and the plots.
+The two rows with VDD at 1.62 V are a crossing where the ring runs fastest. The junction row leaves out the transfer devices, whose body is their own gate, and the controller's kit cells, whose worst (an inner node of the clock gate, 0.32 V above VDD at tt) is printed apart as `junction_forward_cells`. From the same run, the goals give a highest mean rail plus three sigma of 5.035 V, a lowest mean rail less three sigma of 4.922 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.372 mW. Every stretch row is met: ripple at most 96.8 mV against 100 mV, and the mean rail within 4.966 to 4.992 V against 5.0 V plus or minus 2.5%. The drawn core is 253 by 297 um (75,111 um2). `doc/datasheet.md` gives the model's parameters at each corner and the plots.
 
-The CI run took 16 minutes on 8 cores. Most of it went to `signoff run signoff/budboost.toml`: its spec check took 384 s, in which the longest runs were `startup` at ss_cold (about 280 s) and at tt (about 245 s), and its fault check took 260 s, mostly the two planted circuit faults, each a `startup` run at tt on a patched copy. The `model` bench took about 110 to 130 s at each corner, and `flow` about 85 s.
+The CI run on commit 5fdf8c9 took 29.8 minutes on 8 cores, with both configurations side by side. The spec check of `signoff/budboost.toml` took 1052 s, and its longest runs were `model` at ss_cold (709 s), `startup` at ss_cold (612 s) and `outputs` at ss_cold (525 s). Its fault check took 720 s, because signoff shares the cores among the four faults and the three `outputs` runs of the five-output fault went in two rounds. `signoff/bb_pump.toml` took about 6 minutes beside it. The `model` and `outputs` runs were then shortened, and the whole circuit's sign-off given twelve cores, so that the fault's three runs go at once.
 
 ## Status
 
@@ -68,7 +83,7 @@ The drawn pump core is signed off on its own by `signoff run signoff/bb_pump.tom
 
 ## Use
 
-You need the `signoff` command on the PATH, since it is the project's sign-off, together with ngspice, Yosys, Icarus Verilog, KLayout with its Python module, Magic, Netgen, OpenROAD with its flow scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. `make plots` also needs matplotlib. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need the `signoff` command on the PATH, since it is the project's sign-off, together with ngspice, Yosys, Icarus Verilog, KLayout with its Python module, Magic, Netgen, OpenROAD with its flow scripts under `$FLOW_HOME` and the sky130A kit under `$PDK_ROOT`. The Python packages that the scripts import (numpy, pytest, klayout and matplotlib) are installed by `make setup`, which `make tt`, `make test`, `make layout` and `make plots` call first, so on a fresh machine with the tools and the kit the two commands below need nothing else. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -77,8 +92,8 @@ You need the `signoff` command on the PATH, since it is the project's sign-off, 
 | `make logic` | Runs the controller's logic bench around the model and its reset test in Icarus |
 | `make flow` | Takes the controller through the stock OpenROAD flow into `build/flow` and prints its violations and slacks |
 | `make layout` | Draws the pump core into `build/gds/bb_pump.gds` |
-| `make record` | Runs the model for 1 ms with the switch toggling at 10 kHz, from block runs at tt |
-| `make plots` | Makes the datasheet's plots in `doc/` from three whole-circuit runs and the model record |
+| `make record` | Runs the model for 1 ms with all five outputs toggling at 10 kHz, from block runs at tt |
+| `make plots` | Makes the datasheet's plots in `doc/` from four whole-circuit runs and the model record |
 | `make signoff` | Draws the core and runs every configuration in `signoff/` |
 
 `.ci/run` does everything from a clean clone.
