@@ -308,16 +308,16 @@ The ``shifters`` bench (``benches/shifters.sp``) drives both phase paths from bb
      - Figures
      - Verdict
    * - ``signoff sim benches/crossings.toml shifters --corner ss_cold``
-     - latches -0.365 to 3.133 V, swings 98.6% and 100.6%, gaps 6.91 ns (bb_nol) and 4.94 ns (phases)
+     - latches -0.022 to 3.104 V, swings 99.0% and 100.5%, gaps 5.93 ns (bb_nol) and 4.02 ns (phases)
      - met
    * - ``signoff sim benches/crossings.toml shifters --corner ss_cold --samples 30 -j 3``
-     - every sample flipped both latches; smallest swing 98.3% (A) and 100.2% (B), smallest gap 6.40 ns (bb_nol) and 4.42 ns (phases)
+     - every sample flipped both latches; latches -0.033 to 3.109 V, smallest swing 98.7% (A) and 100.3% (B), smallest gap 5.36 ns (bb_nol) and 3.57 ns (phases)
      - met
    * - ``signoff sim signoff/budboost.toml drv --corner ss_cold --samples 30 -j 3``
-     - every sample switched the load up and down; rise 66.6 to 67.8 ns, fall 100.9 to 104.0 ns
+     - every sample switched the load up and down; rise 65.2 to 66.0 ns, fall 101.1 to 104.1 ns, NAND outputs at most 0.147 V above VDD
      - met
 
-Note that the latch node ``ls`` of bb_phase is kicked 0.30 to 0.39 V below ground and about 0.13 V above VDDH on every edge. The 5 V devices take that without stress, but the drain junction of the latch's nMOS is then forward biased.
+The three rows above were run again on commit 7cae6ed, after the overlap drive of the phase paths, the RC gap delays of bb_nol and the hold capacitors of bb_drv. Before them the latch node ``ls`` of bb_phase was kicked 0.30 to 0.39 V below ground on every edge, and it now stays within 33 mV of ground. The gap of bb_nol is smaller than before (5.93 ns against 6.91 ns at ss_cold), because its RC stages were sized for 3 ns at ff_hot, where the gap is smallest.
 
 Whole circuit
 -------------
@@ -361,7 +361,7 @@ S2 and R6 were run as the start-up cases (the slowest ring, and the case of find
      - t_recover5 1.01 us, slowest load to 90% 397 ns, t_rise0 66.7 ns, off output at most 3 uV, no wrong output, gate stress 5.06 V, junction forward 0.20 V
      - met
 
-In the CI run on commit 9522015, ``startup`` at ss_cold gave a t_rail of 3.84 us and ``regulate`` at ff_hot a ripple of 97.5 mV on the same netlists, so no crossing is slower to start or has more ripple than those corners. Every burst in ``regulate`` was a single pump cycle, and no pump cycle was dropped. The residue of phase A in start-up at S2 is the thinnest phase margin of all the runs.
+In the CI run on commit 5fdf8c9, ``startup`` at ss_cold gave a t_rail of 3.90 us, ``regulate`` at ff_hot a ripple of 96.8 mV and ``outputs`` at ss_cold a recovery of all five of 1.11 us, so no crossing is slower to start, has more ripple or recovers more slowly than those corners. Every burst in ``regulate`` was a single pump cycle, and no pump cycle was dropped. With the overlap drive of the phase paths, the residue of phase A in start-up at S2 fell from 8.2% to 2.4%.
 
 The first round of these runs, on the schematic pump with a 2 ns step limit, showed the flips of review finding R9 at ``reltol=1e-4``. In ``startup`` at P1 ``release_sync``, ``release_meta`` and ``below_sample`` flipped together at 3.978 us with the clock low, and in ``regulate`` at S2 ``below_sample`` rose at 1.374 us with the clock low, so one burst started a clock early. That round led to the 0.5 ns step limit and to the post-script's check of every flop, and its figures are superseded by the table above.
 

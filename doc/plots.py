@@ -278,7 +278,7 @@ def plot_record(path, out):
                                         gridspec_kw={"width_ratios": [3, 2]})
     for axis, x, mask in ((whole, time * 1e3, slice(None)), (detail, (time - t_on) * 1e6, zoom)):
         axis.plot(x[mask], rail[mask], color=COLORS["rail"], linewidth=0.6, label="rail")
-        axis.plot(x[mask], load[mask], color=COLORS["load"], linewidth=0.6, label="load")
+        axis.plot(x[mask], load[mask], color=COLORS["load"], linewidth=0.6, label="load0")
         tidy(axis)
     whole.axvspan((t_on + RECORD_ZOOM[0]) * 1e3, (t_on + RECORD_ZOOM[1]) * 1e3, color="0.85", linewidth=0)
     whole.set_xlim(time[0] * 1e3, time[-1] * 1e3)
