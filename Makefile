@@ -26,7 +26,7 @@ build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v &: rtl/bb_ctrl.sv rtl/bb_ctrl.ys
 	yosys -q -l build/bb_ctrl.yosys.log -s rtl/bb_ctrl.ys
 
 build/bb_ctrl.spice: build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v tools/kit_ports.py
-	python3 tools/kit_ports.py build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v $(KIT_HD)/spice/sky130_fd_sc_hd.spice -o $@ --ports "clk en below pump_clk pgood"
+	python3 tools/kit_ports.py build/bb_ctrl.yosys.spice build/bb_ctrl.cells.v $(KIT_HD)/spice/sky130_fd_sc_hd.spice -o $@ --ports "clk en below sel0 sel1 pump_clk pgood tap_sel0 tap_sel1 tap_sel2 tap_sel3 discharge"
 
 # Place and route the controller through the stock OpenROAD flow
 flow:

@@ -12,7 +12,8 @@ Vrail rsrc 0 PWL(0 {1.15 * kdiv} 300n {1.15 * kdiv} 301n {1.205 * kdiv} 600n {1.
 + 601n {1.25 * kdiv} 900n {1.25 * kdiv} 901n {1.195 * kdiv} 1200n {1.195 * kdiv})
 Rrail rsrc rail 1
 
-X2 rail inp 0 bb_div
+* Divider at code 00, tap_sel0 high
+X2 rail inp vdd 0 0 0 bb_div
 X1 inp vref below vdd 0 bb_cmp
 
 * One flop D input plus wire

@@ -10,7 +10,8 @@ Rvref vrsrc vref 100
 Vrail rsrc 0 PWL(0 4.85 1u 4.85 21u 5.05)
 Rrail rsrc rail 1
 
-X2 rail tap 0 bb_div
+* Divider at code 00, tap_sel0 high
+X2 rail tap vdd 0 0 0 bb_div
 X1 tap vref below vdd 0 bb_cmp
 
 * One flop D input plus wire

@@ -1,6 +1,7 @@
 * budboost five outputs in regulation
 .include ../spice/budboost.spice
 .include supplies.sp
+.include code00.sp
 
 * Command times
 .param t_others=0.3u t_first=2u t_off=3.2u t_on=3.7u

@@ -1,6 +1,7 @@
 * budboost regulation with the switch on
 .include ../spice/budboost.spice
 .include supplies.sp
+.include code00.sp
 .include others_off.sp
 
 * Enable and output 0 rise with the supplies, load charged

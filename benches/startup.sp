@@ -1,6 +1,7 @@
 * budboost start-up from zero
 .include ../spice/budboost.spice
 .include supplies.sp
+.include code00.sp
 .include others_off.sp
 
 * Enable at 200 ns, output 0 held off

@@ -10,7 +10,7 @@ vvref vref_s 0 pwl(0 0 {tramp} 1.2)
 rvref vref_s vref 100
 
 * Device under test, every output with its load switch gate
-xdut vddh vdd 0 vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
+xdut vddh vdd 0 vref en sel0 sel1 sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
 cpgood pgood 0 10f
 cload0 load0 0 20p
 cload1 load1 0 20p

@@ -1,6 +1,7 @@
 * budboost switch-on in regulation
 .include ../spice/budboost.spice
 .include supplies.sp
+.include code00.sp
 .include others_off.sp
 
 * Enable rises with the supplies

@@ -9,8 +9,12 @@ module tb_ctrl_reset;
   logic clk = 1'b0;
   logic en;
   logic below = 1'b1;
+  logic sel0 = 1'b1;
+  logic sel1 = 1'b0;
   wire  pump_clk;
   wire  pgood;
+  wire  [3:0] tap_sel;
+  wire  discharge;
 
   int passed = 0;
   int failed = 0;
@@ -24,11 +28,15 @@ module tb_ctrl_reset;
   realtime clock_rise = 0.0;
 
   bb_ctrl dut (
-    .clk      (clk),
-    .en       (en),
-    .below    (below),
-    .pump_clk (pump_clk),
-    .pgood    (pgood)
+    .clk       (clk),
+    .en        (en),
+    .below     (below),
+    .sel0      (sel0),
+    .sel1      (sel1),
+    .pump_clk  (pump_clk),
+    .pgood     (pgood),
+    .tap_sel   (tap_sel),
+    .discharge (discharge)
   );
 
   task automatic check(input bit condition, input string message);
@@ -66,9 +74,20 @@ module tb_ctrl_reset;
     end
   end
 
+  // Watch the code outputs 1 ps after each change
+  // At time zero tap_sel decodes the unknown code_sync as 1000 before en clears it in the same time step, and
+  // this wait keeps such zero-width values out of the counts.
+  always @(tap_sel or discharge) begin
+    #0.001;
+    if ($isunknown(tap_sel) || $isunknown(discharge)) begin
+      unknowns++;
+      $display("FAIL at %t: tap_sel = %b, discharge = %b", $realtime, tap_sel, discharge);
+    end
+  end
+
   // Count unknown outputs at and after every reset
-  // Each output is sampled 1 ns after en falls and 1 ns after every clock edge, and on every change, from the
-  // first reset on.
+  // Each output is sampled 1 ns after en falls and 1 ns after every clock edge, and on every change (1 ps after
+  // it for tap_sel and discharge), from the first reset on.
   task automatic count_unknowns(input string when);
     if ($isunknown(pump_clk)) begin
       reset_unknowns++;
@@ -80,14 +99,47 @@ module tb_ctrl_reset;
     end
   endtask
 
+  task automatic count_code_unknowns(input string when);
+    if ($isunknown(tap_sel)) begin
+      reset_unknowns++;
+      $display("FAIL at %t: tap_sel %b %s", $realtime, tap_sel, when);
+    end
+    if ($isunknown(discharge)) begin
+      reset_unknowns++;
+      $display("FAIL at %t: discharge %b %s", $realtime, discharge, when);
+    end
+  endtask
+
   always @(negedge en) begin
     in_reset_watch = 1'b1;
-    #1 count_unknowns("1 ns after en falls");
+    #1;
+    count_unknowns("1 ns after en falls");
+    count_code_unknowns("1 ns after en falls");
   end
 
-  always @(clk) if (in_reset_watch) #1 count_unknowns("1 ns after a clock edge");
+  always @(clk) if (in_reset_watch) begin
+    #1;
+    count_unknowns("1 ns after a clock edge");
+    count_code_unknowns("1 ns after a clock edge");
+  end
 
   always @(pump_clk or pgood) if (in_reset_watch) count_unknowns("on an output change");
+
+  always @(tap_sel or discharge) if (in_reset_watch) #0.001 count_code_unknowns("1 ps after a change");
+
+  // Check the code outputs while en is low
+  // They are checked 1 ns after en falls, 1 ns after every clock edge and 1 ps after every change of their own.
+  task automatic check_code_cleared(input string when);
+    check(tap_sel === 4'b0001 && discharge === 1'b0,
+          $sformatf("tap_sel %b and discharge %b %s with en low and code %b%b", tap_sel, discharge, when, sel1,
+                    sel0));
+  endtask
+
+  always @(negedge en) #1 if (en === 1'b0) check_code_cleared("1 ns after en falls");
+
+  always @(clk) #1 if (en === 1'b0) check_code_cleared("1 ns after a clock edge");
+
+  always @(tap_sel or discharge) #0.001 if (in_reset_watch && en === 1'b0) check_code_cleared("1 ps after a change");
 
   always @(posedge pump_clk) begin
     pump_edges++;
@@ -122,13 +174,15 @@ module tb_ctrl_reset;
     en = 1'bx;
     #0 en = 1'b0;
 
-    $display("reset test: en low from time zero, clock stopped");
+    $display("reset test: en low from time zero, clock stopped, code 01 held");
     #1;
     check(pump_clk === 1'b0, "pump_clk low at time zero");
     check(pgood === 1'b0, "pgood low at time zero");
+    check(tap_sel === 4'b0001 && discharge === 1'b0, "tap_sel 0001 and discharge low at time zero");
     #499;
     check(clock_edges == 0, "clock stopped while en is low");
     check(pump_clk === 1'b0 && pgood === 1'b0, "outputs low after 500 ns of reset");
+    check(tap_sel === 4'b0001 && discharge === 1'b0, "tap_sel 0001 and discharge low after 500 ns of reset");
 
     $display("reset test: release with the rail low");
     en = 1'b1;
@@ -141,6 +195,9 @@ module tb_ctrl_reset;
     pulses_over(10, pulses);
     check(pulses == 10, $sformatf("pump runs every cycle while below is high (%0d of 10)", pulses));
     check(pgood === 1'b0, "pgood low before the first trip");
+    check(tap_sel === 4'b0010 && discharge === 1'b0,
+          $sformatf("tap_sel %b and discharge %b after the release on code 01, expected 0010 and 0", tap_sel,
+                    discharge));
 
     $display("reset test: first trip in the high phase");
     #4 below = 1'b0;
@@ -164,7 +221,11 @@ module tb_ctrl_reset;
       check(pgood === 1'b1, "pgood high after the trip");
     end
 
-    $display("reset test: en low clears pgood with the clock stopped");
+    $display("reset test: en low clears pgood with the clock stopped, code 11 held");
+    @(negedge clk);
+    #5 {sel1, sel0} = 2'b11;
+    repeat (3) @(negedge clk);
+    #1 check(tap_sel === 4'b1000, $sformatf("tap_sel %b on code 11 before en falls", tap_sel));
     below = 1'b1;
     @(negedge clk);
     #5;
@@ -194,6 +255,29 @@ module tb_ctrl_reset;
     check(pump_clk === 1'b1, "pump pulse in flight not cut short");
     #500;
     check(pump_clk === 1'b0 && clk === 1'b0, "clock and pump_clk rest low");
+
+    $display("reset test: code changed while en is low");
+    edges = clock_edges;
+    for (int code = 0; code < 4; code++) begin
+      {sel1, sel0} = 2'(code ^ 2'b10);
+      #100;
+      check(tap_sel === 4'b0001 && discharge === 1'b0 && clock_edges == edges,
+            $sformatf("tap_sel %b and discharge %b 100 ns after the code changed to %b%b", tap_sel, discharge,
+                      sel1, sel0));
+    end
+
+    $display("reset test: en low in a discharge, code 10 held");
+    {sel1, sel0} = 2'b10;
+    below = 1'b0;
+    en = 1'b1;
+    repeat (4) @(negedge clk);
+    #1 check(tap_sel === 4'b0100 && discharge === 1'b1,
+             $sformatf("tap_sel %b and discharge %b after the release on code 10 with below low", tap_sel,
+                       discharge));
+    #5 en = 1'b0;
+    #1 check(tap_sel === 4'b0001 && discharge === 1'b0, "tap_sel 0001 and discharge low 1 ns after en falls");
+    #500;
+    check(tap_sel === 4'b0001 && discharge === 1'b0, "tap_sel 0001 and discharge low after 500 ns of reset");
 
     // Report
     check(unknowns == 0, $sformatf("%0d unknown output values", unknowns));

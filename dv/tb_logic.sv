@@ -2,16 +2,48 @@
 
 `timescale 1ns / 1ps
 
+// Divider taps of the four levels
+package tb_levels;
+
+  function automatic logic [3:0] level_tap(input logic [1:0] code);
+    case (code)
+      2'b00:   return 4'b0001;
+      2'b01:   return 4'b0010;
+      2'b10:   return 4'b0100;
+      2'b11:   return 4'b1000;
+      default: return 4'bxxxx;
+    endcase
+  endfunction
+
+  function automatic string level_name(input logic [1:0] code);
+    case (code)
+      2'b00:   return "00 (5.0 V)";
+      2'b01:   return "01 (4.5 V)";
+      2'b10:   return "10 (4.0 V)";
+      2'b11:   return "11 (3.5 V)";
+      default: return $sformatf("%b", code);
+    endcase
+  endfunction
+
+endpackage
+
+
 // Cycle reference of one bb_ctrl
-module ctrl_checker #(
+module ctrl_checker
+  import tb_levels::*;
+#(
   parameter NAME = "ctrl"
 ) (
-  input logic clk,
-  input logic en,
-  input logic below,
-  input logic release_sync,
-  input logic pump_clk,
-  input logic pgood
+  input logic       clk,
+  input logic       en,
+  input logic       below,
+  input logic       sel0,
+  input logic       sel1,
+  input logic       release_sync,
+  input logic       pump_clk,
+  input logic       pgood,
+  input logic [3:0] tap_sel,
+  input logic       discharge
 );
 
   localparam realtime SETTLE = 1.0;
@@ -30,6 +62,9 @@ module ctrl_checker #(
   int partial_pulses = 0;
   int high_samples = 0;
   int pgood_drops = 0;
+  int tap_changes = 0;
+  int discharge_rises = 0;
+  int discharge_falls = 0;
 
   // Expected controller state
   logic expected_meta = 1'b0;
@@ -37,16 +72,25 @@ module ctrl_checker #(
   logic expected_sample = 1'b0;
   logic expected_pgood = 1'b0;
   logic pulse_due = 1'b0;
+  logic [1:0] expected_code_meta = 2'b00;
+  logic [1:0] expected_code_sync = 2'b00;
+  logic [1:0] expected_code_applied = 2'b00;
+  logic expected_discharge = 1'b0;
 
   logic started = 1'b0;
   logic pump_last = 1'b0;
   logic pgood_last = 1'b0;
+  logic discharge_last = 1'b0;
   int rises_checked = 0;
   realtime clock_rise = -1.0;
   realtime clock_fall = -1.0;
   realtime en_fall = -1.0;
   realtime pump_rise = -1.0;
   realtime pump_fall = -1.0;
+  realtime tap_change = -1.0;
+  realtime tap_change_before = -1.0;
+  realtime discharge_rise = -1.0;
+  realtime discharge_fall = -1.0;
 
   task automatic check(input bit condition, input string message);
     checks++;
@@ -64,6 +108,18 @@ module ctrl_checker #(
     expected_sync = 1'b0;
     expected_sample = 1'b0;
     expected_pgood = 1'b0;
+    expected_code_meta = 2'b00;
+    expected_code_sync = 2'b00;
+    expected_code_applied = 2'b00;
+    expected_discharge = 1'b0;
+  end
+
+  // Check the clears of the code outputs
+  always @(negedge en) begin
+    #(SETTLE);
+    if (en === 1'b0)
+      check(tap_sel === 4'b0001 && discharge === 1'b0,
+            $sformatf("tap_sel %b and discharge %b 1 ns after en falls, expected 0001 and 0", tap_sel, discharge));
   end
 
   // Step the reference on the clock rise
@@ -76,9 +132,14 @@ module ctrl_checker #(
     if (en === 1'b1) begin
       expected_sync = expected_meta;
       expected_meta = 1'b1;
+      expected_code_sync = expected_code_meta;
+      expected_code_meta = {sel1, sel0};
     end
 
     #(SETTLE);
+    check(tap_sel === level_tap(expected_code_sync),
+          $sformatf("tap_sel %b after the clock rise, expected %b for code %s", tap_sel,
+                    level_tap(expected_code_sync), level_name(expected_code_sync)));
     if (pulse_due) begin
       check(pump_clk === 1'b1, "pump_clk high after a clock rise that follows a high sample");
       if (pump_rises != rises_checked + 1 || pump_rise != clock_rise) partial_pulses++;
@@ -98,6 +159,9 @@ module ctrl_checker #(
       expected_sample = below;
       if (expected_sync && below === 1'b0) expected_pgood = 1'b1;
       if (expected_sync && below === 1'b1) high_samples++;
+      if (expected_code_sync !== expected_code_applied) expected_discharge = 1'b1;
+      else if (below === 1'b1) expected_discharge = 1'b0;
+      expected_code_applied = expected_code_sync;
     end
 
     #(SETTLE);
@@ -109,6 +173,10 @@ module ctrl_checker #(
             $sformatf("pump pulse from %t to %t, clock high from %t to %t", pump_rise, pump_fall, clock_rise, clock_fall));
     end
     check(pgood === expected_pgood, $sformatf("pgood %b after the clock fall, expected %b", pgood, expected_pgood));
+    check(discharge === expected_discharge,
+          $sformatf("discharge %b after the clock fall, expected %b", discharge, expected_discharge));
+    check(tap_sel === level_tap(expected_code_sync),
+          $sformatf("tap_sel %b after the clock fall, expected %b", tap_sel, level_tap(expected_code_sync)));
   end
 
   // Watch the pump edges
@@ -146,10 +214,40 @@ module ctrl_checker #(
     pgood_last = pgood;
   end
 
+  // Watch tap_sel
+  always @(tap_sel) begin
+    tap_change_before = tap_change;
+    tap_change = $realtime;
+    if (started) begin
+      tap_changes++;
+      check(!$isunknown(tap_sel) && $onehot(tap_sel), $sformatf("tap_sel is %b, not one-hot", tap_sel));
+      check($realtime == clock_rise || $realtime == en_fall, "tap_sel changes only at a clock rise or as en falls");
+    end
+  end
+
+  // Watch discharge
+  always @(discharge) begin
+    if (started) begin
+      check(!$isunknown(discharge), $sformatf("discharge is %b", discharge));
+      check($realtime == clock_fall || $realtime == en_fall, "discharge changes only at a clock fall or as en falls");
+    end
+    if (discharge === 1'b1 && discharge_last !== 1'b1) begin
+      discharge_rise = $realtime;
+      discharge_rises++;
+    end
+    if (discharge !== 1'b1 && discharge_last === 1'b1) begin
+      discharge_fall = $realtime;
+      discharge_falls++;
+    end
+    discharge_last = discharge;
+  end
+
 endmodule
 
 
 module tb_logic;
+
+  import tb_levels::*;
 
   localparam realtime DIRECT_HALF = 20.0;
   localparam real BAND_LOW = 4.75;
@@ -163,7 +261,9 @@ module tb_logic;
   int case_failures = 0;
 
   // Whole circuit model
+  // The model trip does not follow the code, so the model runs at code 00 throughout.
   logic model_en;
+  logic [1:0] model_sel = 2'b00;
   logic [4:0] model_sw = '0;
   wire  model_clk;
   wire  model_below;
@@ -172,6 +272,7 @@ module tb_logic;
 
   bb_model dut (
     .en       (model_en),
+    .sel      (model_sel),
     .sw       (model_sw),
     .clk      (model_clk),
     .below    (model_below),
@@ -183,9 +284,13 @@ module tb_logic;
     .clk          (model_clk),
     .en           (model_en),
     .below        (model_below),
+    .sel0         (model_sel[0]),
+    .sel1         (model_sel[1]),
     .release_sync (dut.ctrl.release_sync),
     .pump_clk     (model_pump_clk),
-    .pgood        (model_pgood)
+    .pgood        (model_pgood),
+    .tap_sel      (dut.tap_sel),
+    .discharge    (dut.discharge)
   );
 
   // Controller driven directly
@@ -193,24 +298,36 @@ module tb_logic;
   logic direct_run = 1'b0;
   logic direct_en;
   logic direct_below = 1'b1;
+  logic direct_sel0 = 1'b0;
+  logic direct_sel1 = 1'b0;
   wire  direct_pump_clk;
   wire  direct_pgood;
+  wire  [3:0] direct_tap_sel;
+  wire  direct_discharge;
 
   bb_ctrl direct (
-    .clk      (direct_clk),
-    .en       (direct_en),
-    .below    (direct_below),
-    .pump_clk (direct_pump_clk),
-    .pgood    (direct_pgood)
+    .clk       (direct_clk),
+    .en        (direct_en),
+    .below     (direct_below),
+    .sel0      (direct_sel0),
+    .sel1      (direct_sel1),
+    .pump_clk  (direct_pump_clk),
+    .pgood     (direct_pgood),
+    .tap_sel   (direct_tap_sel),
+    .discharge (direct_discharge)
   );
 
   ctrl_checker #(.NAME("direct")) direct_checker (
     .clk          (direct_clk),
     .en           (direct_en),
     .below        (direct_below),
+    .sel0         (direct_sel0),
+    .sel1         (direct_sel1),
     .release_sync (direct.release_sync),
     .pump_clk     (direct_pump_clk),
-    .pgood        (direct_pgood)
+    .pgood        (direct_pgood),
+    .tap_sel      (direct_tap_sel),
+    .discharge    (direct_discharge)
   );
 
   // Run the direct clock like the ring
@@ -414,6 +531,165 @@ module tb_logic;
     end
   endtask
 
+  // Read the code on the direct select inputs
+  function automatic logic [1:0] direct_code();
+    return {direct_sel1, direct_sel0};
+  endfunction
+
+  // Release the direct controller at a code
+  // below is held high, so the discharge that the release starts for a code other than 00 ends at once.
+  task automatic start_direct(input logic [1:0] code);
+    direct_en = 1'b0;
+    direct_below = 1'b1;
+    {direct_sel1, direct_sel0} = code;
+    #7;
+    direct_en = 1'b1;
+    direct_run = 1'b1;
+    repeat (4) @(negedge direct_clk);
+    #5;
+  endtask
+
+  // Stop the direct controller and its clock
+  task automatic stop_direct();
+    @(negedge direct_clk);
+    #5;
+    direct_en = 1'b0;
+    direct_run = 1'b0;
+    #60;
+  endtask
+
+  // Move the direct code with below high and wait for the discharge to end
+  task automatic move_code(input logic [1:0] code);
+    if (direct_code() !== code) begin
+      direct_below = 1'b1;
+      @(negedge direct_clk);
+      #5 {direct_sel1, direct_sel0} = code;
+      repeat (4) @(negedge direct_clk);
+      #5;
+    end
+  endtask
+
+  // Step the direct code and time the tap and the discharge
+  // The code is driven 5 ns into a low phase, so the second rise moves the tap and the fall after it sets
+  // discharge. As the tap moves, below goes high for a rail already under the new trip (low_samples 0), or low
+  // for low_samples falls for a rail still above it, and discharge must last one clock period longer than the
+  // low samples. With glitch set, below also pulses high inside every high phase of the hold, which no
+  // falling-edge sample sees.
+  task automatic step_code(input logic [1:0] code, input int low_samples, input bit glitch);
+    logic [1:0] from_code;
+    string step;
+    int taps;
+    int discharges;
+    int pulses;
+    realtime length;
+
+    from_code = direct_code();
+    step = $sformatf("step %s to %s", level_name(from_code), level_name(code));
+    taps = direct_checker.tap_changes;
+    discharges = direct_checker.discharge_rises;
+
+    // Change the code
+    @(negedge direct_clk);
+    #5 {direct_sel1, direct_sel0} = code;
+    @(posedge direct_clk);
+    #1 check(direct_tap_sel === level_tap(from_code),
+             $sformatf("%s: tap_sel %b at the first rise, expected the old %b", step, direct_tap_sel,
+                       level_tap(from_code)));
+    @(posedge direct_clk);
+    #1;
+    check(direct_tap_sel === level_tap(code) && direct_checker.tap_changes == taps + 1,
+          $sformatf("%s: tap_sel %b after %0d changes at the second rise, expected %b after one", step,
+                    direct_tap_sel, direct_checker.tap_changes - taps, level_tap(code)));
+    check(direct_discharge === 1'b0, $sformatf("%s: discharge low until the fall after the tap moves", step));
+    direct_below = (low_samples == 0);
+
+    // Check the set
+    @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b1 && direct_checker.discharge_rises == discharges + 1,
+             $sformatf("%s: discharge %b at the fall after the tap moves", step, direct_discharge));
+
+    // Hold while below is low
+    pulses = direct_checker.pump_rises;
+    for (int sample = 0; sample < low_samples; sample++) begin
+      if (glitch) begin
+        @(posedge direct_clk);
+        #5 direct_below = 1'b1;
+        #10 direct_below = 1'b0;
+      end
+      @(negedge direct_clk);
+      #1 check(direct_discharge === 1'b1,
+               $sformatf("%s: discharge %b at low sample %0d of %0d", step, direct_discharge, sample + 1,
+                         low_samples));
+    end
+    if (low_samples > 0) begin
+      check(direct_checker.pump_rises == pulses,
+            $sformatf("%s: %0d pump pulses while below is low", step, direct_checker.pump_rises - pulses));
+      @(posedge direct_clk);
+      #5 direct_below = 1'b1;
+    end
+
+    // Check the clear at the first sample with below high
+    @(negedge direct_clk);
+    #1;
+    length = direct_checker.discharge_fall - direct_checker.discharge_rise;
+    check(direct_discharge === 1'b0 && direct_checker.discharge_rises == discharges + 1 &&
+          length == (low_samples + 1) * 2.0 * DIRECT_HALF,
+          $sformatf("%s: discharge %b, %0d pulses lasting %t, expected one of %0d clock periods", step,
+                    direct_discharge, direct_checker.discharge_rises - discharges, length, low_samples + 1));
+    #4;
+  endtask
+
+  // Pulse the direct code to another code and back
+  // The pulse starts 5 ns into a low phase. It spans no rise when shorter than 15 ns, one rise up to 55 ns and
+  // two rises up to 95 ns, and the tap must show the other code for as many clock periods as the pulse spans
+  // rises. below stays high, so discharge ends one clock period after the last change of code_sync.
+  task automatic pulse_code(input logic [1:0] code, input realtime width, input int rises);
+    logic [1:0] from_code;
+    string pulse;
+    int taps;
+    int discharges;
+    realtime length;
+
+    from_code = direct_code();
+    pulse = $sformatf("%.0f ns pulse %s to %s", width, level_name(from_code), level_name(code));
+    taps = direct_checker.tap_changes;
+    discharges = direct_checker.discharge_rises;
+    direct_below = 1'b1;
+
+    // Drive the pulse
+    @(negedge direct_clk);
+    #5 {direct_sel1, direct_sel0} = code;
+    #(width) {direct_sel1, direct_sel0} = from_code;
+    repeat (8) @(negedge direct_clk);
+    #1;
+
+    // Check what got through
+    if (rises == 0) begin
+      check(direct_checker.tap_changes == taps && direct_tap_sel === level_tap(from_code),
+            $sformatf("%s: tap_sel %b after %0d changes, expected no change", pulse, direct_tap_sel,
+                      direct_checker.tap_changes - taps));
+      check(direct_checker.discharge_rises == discharges,
+            $sformatf("%s: %0d discharge pulses, expected none", pulse, direct_checker.discharge_rises - discharges));
+    end else begin
+      length = direct_checker.tap_change - direct_checker.tap_change_before;
+      check(direct_checker.tap_changes == taps + 2 && length == rises * 2.0 * DIRECT_HALF &&
+            direct_tap_sel === level_tap(from_code),
+            $sformatf("%s: tap_sel %b after %0d changes, away for %t, expected two changes %0d periods apart",
+                      pulse, direct_tap_sel, direct_checker.tap_changes - taps, length, rises));
+      length = direct_checker.discharge_fall - direct_checker.discharge_rise;
+      if (rises == 1)
+        check(direct_checker.discharge_rises == discharges + 1 && length == 4.0 * DIRECT_HALF,
+              $sformatf("%s: %0d discharge pulses, the last of %t, expected one of two periods", pulse,
+                        direct_checker.discharge_rises - discharges, length));
+      else
+        check(direct_checker.discharge_rises == discharges + 2 && length == 2.0 * DIRECT_HALF,
+              $sformatf("%s: %0d discharge pulses, the last of %t, expected two of one period each", pulse,
+                        direct_checker.discharge_rises - discharges, length));
+    end
+    check(direct_discharge === 1'b0, $sformatf("%s: discharge low after the pulse", pulse));
+    #4;
+  endtask
+
   initial begin
     int edges;
     int pulses;
@@ -425,6 +701,8 @@ module tb_logic;
     realtime when;
     realtime waited;
     realtime release_time;
+    int taps;
+    int discharges;
 
     $timeformat(-9, 1, " ns", 0);
 
@@ -748,6 +1026,275 @@ module tb_logic;
     check(bursts >= 2, $sformatf("%0d pump bursts after the toggles", bursts));
     check(model_pgood === 1'b1 && model_checker.pgood_drops == 0, "pgood high while en is high");
     end_case($sformatf("two toggles, rail %.4f to %.4f V", rail_low, rail_high));
+
+    // Step every code to every other code
+    begin_case("code_steps");
+    start_direct(2'b00);
+    count = 0;
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        if (to != from) begin
+          move_code(2'(from));
+          step_code(2'(to), 0, 1'b0);
+          count++;
+        end
+    end_case($sformatf("%0d steps, every code to every other", count));
+
+    // Step the rail up
+    // The rail regulates at the old trip, so below is low as the code changes, and it is below the new trip
+    // once the tap moves.
+    begin_case("discharge_up_steps");
+    count = 0;
+    for (int from = 3; from > 0; from--)
+      for (int to = from - 1; to >= 0; to--) begin
+        move_code(2'(from));
+        repeat (6) begin
+          @(direct_clk);
+          #(2 + {$random(seed)} % 17) direct_below = $random(seed);
+        end
+        @(negedge direct_clk);
+        #5 direct_below = 1'b0;
+        step_code(2'(to), 0, 1'b0);
+        count++;
+      end
+    end_case($sformatf("%0d up-steps, discharge one clock period each", count));
+
+    // Step the rail down
+    // below stays low while the rail falls to the new trip, for longer the larger the step.
+    begin_case("discharge_down_steps");
+    count = 0;
+    samples = 0;
+    for (int from = 0; from < 3; from++)
+      for (int to = from + 1; to < 4; to++) begin
+        move_code(2'(from));
+        step_code(2'(to), 3 + 5 * (to - from), 1'b1);
+        count++;
+        samples += 3 + 5 * (to - from);
+      end
+    end_case($sformatf("%0d down-steps, %0d low samples held in all, below pulsed high between samples", count,
+                       samples));
+
+    // Hold a code through en toggles
+    begin_case("code_through_en");
+    count = 0;
+    for (int code = 1; code < 4; code++) begin
+      move_code(2'(code));
+
+      // Drop en in the low phase and stop the clock
+      @(negedge direct_clk);
+      #5;
+      direct_en = 1'b0;
+      direct_run = 1'b0;
+      #1 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0,
+               $sformatf("code %s: tap_sel %b and discharge %b 1 ns after en falls", level_name(2'(code)),
+                         direct_tap_sel, direct_discharge));
+      #200 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0 && direct_code() == 2'(code),
+                 $sformatf("code %s held: tap_sel %b and discharge %b 200 ns into the reset",
+                           level_name(2'(code)), direct_tap_sel, direct_discharge));
+
+      // Release with the code held
+      for (int release_count = 0; release_count < 2; release_count++) begin
+        discharges = direct_checker.discharge_rises;
+        direct_en = 1'b1;
+        direct_run = 1'b1;
+        @(posedge direct_clk);
+        #1 check(direct_tap_sel === 4'b0001, $sformatf("tap_sel %b at the first rise after the release",
+                                                       direct_tap_sel));
+        @(posedge direct_clk);
+        #1 check(direct_tap_sel === level_tap(2'(code)),
+                 $sformatf("tap_sel %b at the second rise after the release, expected %b", direct_tap_sel,
+                           level_tap(2'(code))));
+        @(negedge direct_clk);
+        #1 check(direct_discharge === 1'b1, "discharge set as the held code reaches the tap");
+        @(negedge direct_clk);
+        #1 check(direct_discharge === 1'b0 && direct_checker.discharge_rises == discharges + 1,
+                 "one discharge period after the release, below high");
+
+        // Drop en in the high phase with the clock running
+        @(posedge direct_clk);
+        #5 direct_en = 1'b0;
+        #1 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0,
+                 $sformatf("tap_sel %b and discharge %b 1 ns after en falls in the high phase", direct_tap_sel,
+                           direct_discharge));
+        repeat (10) begin
+          @(direct_clk);
+          #1 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0,
+                   $sformatf("tap_sel %b and discharge %b with en low and the clock running", direct_tap_sel,
+                             direct_discharge));
+        end
+        @(negedge direct_clk);
+        #5;
+        count++;
+      end
+      direct_en = 1'b1;
+      repeat (4) @(negedge direct_clk);
+      #5;
+    end
+
+    // Drop en in the middle of a down-step
+    move_code(2'b00);
+    @(negedge direct_clk);
+    #5 {direct_sel1, direct_sel0} = 2'b11;
+    repeat (2) @(posedge direct_clk);
+    #1 direct_below = 1'b0;
+    repeat (4) @(negedge direct_clk);
+    #5;
+    check(direct_discharge === 1'b1, "discharge held in a down-step before en falls");
+    direct_en = 1'b0;
+    #1 check(direct_discharge === 1'b0 && direct_tap_sel === 4'b0001,
+             $sformatf("discharge %b and tap_sel %b 1 ns after en falls in a down-step", direct_discharge,
+                       direct_tap_sel));
+    #100;
+
+    // Release with the rail still above the trip
+    discharges = direct_checker.discharge_rises;
+    @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    repeat (2) @(posedge direct_clk);
+    #1 check(direct_tap_sel === 4'b1000, $sformatf("tap_sel %b at the second rise after the release", direct_tap_sel));
+    repeat (6) @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b1, "discharge held after the release while below is low");
+    @(posedge direct_clk);
+    #5 direct_below = 1'b1;
+    @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b0 && direct_checker.discharge_rises == discharges + 1,
+             "one discharge after the release, ended by the first sample with below high");
+    count++;
+    end_case($sformatf("%0d releases with the code held, one of them in a down-step", count));
+
+    // Change the code while en is low
+    begin_case("code_while_en_low");
+    move_code(2'b01);
+    @(negedge direct_clk);
+    #5;
+    direct_en = 1'b0;
+    direct_run = 1'b0;
+    #100 {direct_sel1, direct_sel0} = 2'b11;
+    #100 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0,
+               $sformatf("tap_sel %b and discharge %b after a change with the clock stopped", direct_tap_sel,
+                         direct_discharge));
+
+    // Change it again with the clock running
+    taps = direct_checker.tap_changes;
+    direct_run = 1'b1;
+    repeat (3) @(posedge direct_clk);
+    #5 {direct_sel1, direct_sel0} = 2'b10;
+    repeat (8) begin
+      @(direct_clk);
+      #1 check(direct_tap_sel === 4'b0001 && direct_discharge === 1'b0,
+               $sformatf("tap_sel %b and discharge %b after a change with en low and the clock running",
+                         direct_tap_sel, direct_discharge));
+    end
+    check(direct_checker.tap_changes == taps, "no tap change while en is low");
+
+    // Release on the new code
+    discharges = direct_checker.discharge_rises;
+    @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    @(posedge direct_clk);
+    #1 check(direct_tap_sel === 4'b0001, $sformatf("tap_sel %b at the first rise after the release", direct_tap_sel));
+    @(posedge direct_clk);
+    #1 check(direct_tap_sel === 4'b0100, $sformatf("tap_sel %b at the second rise after the release, expected 0100",
+                                                   direct_tap_sel));
+    @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b1, "discharge set as the new code reaches the tap");
+    @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b0 && direct_checker.discharge_rises == discharges + 1,
+             "one discharge period after the release, below high");
+
+    // Return to 00 while en is low
+    @(negedge direct_clk);
+    #5 direct_en = 1'b0;
+    #20 {direct_sel1, direct_sel0} = 2'b00;
+    taps = direct_checker.tap_changes;
+    discharges = direct_checker.discharge_rises;
+    @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    repeat (8) @(negedge direct_clk);
+    #1 check(direct_checker.tap_changes == taps && direct_tap_sel === 4'b0001 &&
+             direct_checker.discharge_rises == discharges,
+             $sformatf("release on 00 after 10: %0d tap changes and %0d discharge pulses, expected none",
+                       direct_checker.tap_changes - taps, direct_checker.discharge_rises - discharges));
+    end_case("changes with the clock stopped and running, releases on 10 and 00");
+
+    // Pulse the code within one clock period
+    begin_case("code_pulse_one_period");
+    count = 0;
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        if (to != from) begin
+          move_code(2'(from));
+          pulse_code(2'(to), 10.0, 0);
+          pulse_code(2'(to), 30.0, 1);
+          pulse_code(2'(to), 50.0, 1);
+          count += 3;
+        end
+    end_case($sformatf("%0d pulses of 10, 30 and 50 ns", count));
+
+    // Pulse the code within two clock periods
+    begin_case("code_pulse_two_periods");
+    count = 0;
+    for (int from = 0; from < 4; from++)
+      for (int to = 0; to < 4; to++)
+        if (to != from) begin
+          move_code(2'(from));
+          pulse_code(2'(to), 60.0, 2);
+          pulse_code(2'(to), 90.0, 2);
+          count += 2;
+        end
+
+    // Pulse a down-step while the rail is above the new trip
+    // Each change of code_sync sets discharge again, so one pulse covers both changes and the hold.
+    move_code(2'b00);
+    discharges = direct_checker.discharge_rises;
+    @(negedge direct_clk);
+    #5 {direct_sel1, direct_sel0} = 2'b11;
+    #60 {direct_sel1, direct_sel0} = 2'b00;
+    @(posedge direct_clk);
+    #1 direct_below = 1'b0;
+    repeat (10) @(negedge direct_clk);
+    @(posedge direct_clk);
+    #5 direct_below = 1'b1;
+    @(negedge direct_clk);
+    #1;
+    when = direct_checker.discharge_fall - direct_checker.discharge_rise;
+    check(direct_discharge === 1'b0 && direct_checker.discharge_rises == discharges + 1 && when == 22.0 * DIRECT_HALF,
+          $sformatf("60 ns pulse 00 to 11 with below low: %0d discharge pulses, the last of %t, expected one of 11 periods",
+                    direct_checker.discharge_rises - discharges, when));
+    count++;
+    end_case($sformatf("%0d pulses of 60 and 90 ns", count));
+
+    // Drive the code, below and en at random
+    // Every change lands 2 to 18 ns after a clock edge, so the reference and the flops see the same value.
+    begin_case("code_random");
+    taps = direct_checker.tap_changes;
+    discharges = direct_checker.discharge_rises;
+    edges = 0;
+    for (int event_count = 0; event_count < 600; event_count++) begin
+      @(direct_clk);
+      #(2 + {$random(seed)} % 17);
+      case ({$random(seed)} % 16)
+        0:       begin
+                   direct_en = ~direct_en;
+                   edges++;
+                 end
+        1, 2, 3: {direct_sel1, direct_sel0} = $random(seed);
+        default: direct_below = $random(seed);
+      endcase
+    end
+    @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    direct_below = 1'b1;
+    repeat (4) @(negedge direct_clk);
+    #1 check(direct_discharge === 1'b0 && direct_tap_sel === level_tap(direct_code()),
+             "discharge low and tap_sel on the code after the random run");
+    taps = direct_checker.tap_changes - taps;
+    discharges = direct_checker.discharge_rises - discharges;
+    check(taps > 20 && discharges > 10, $sformatf("%0d tap changes and %0d discharge pulses in the random run", taps,
+                                                   discharges));
+    stop_direct();
+    {direct_sel1, direct_sel0} = 2'b00;
+    end_case($sformatf("600 events, %0d en changes, %0d tap changes, %0d discharge pulses", edges, taps, discharges));
 
     // Check the pulse counts of the whole run
     case_name = "whole_run";

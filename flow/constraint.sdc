@@ -11,9 +11,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # Ports
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
-set_input_delay 4 -clock clk [get_ports {en below}]
+# en, below, sel0 and sel1 have no timing relation to clk. Their delay only bounds the wire to the flops that
+# take them in.
+set_input_delay 4 -clock clk [get_ports {en below sel0 sel1}]
 # pump_clk is the gated clock itself, so it has no output delay.
-set_output_delay 4 -clock clk [get_ports pgood]
+set_output_delay 4 -clock clk [get_ports {pgood tap_sel[*] discharge}]
 
 # Derate
 set_timing_derate -early 0.95

@@ -3,17 +3,24 @@
 `timescale 1ns / 1ps
 
 module bb_ctrl (
-  input  logic clk,
-  input  logic en,
-  input  logic below,
-  output logic pump_clk,
-  output logic pgood
+  input  logic       clk,
+  input  logic       en,
+  input  logic       below,
+  input  logic       sel0,
+  input  logic       sel1,
+  output logic       pump_clk,
+  output logic       pgood,
+  output logic [3:0] tap_sel,
+  output logic       discharge
 );
 
-  logic release_meta;
-  logic release_sync;
-  logic below_sample;
-  logic gate_enable;
+  logic       release_meta;
+  logic       release_sync;
+  logic       below_sample;
+  logic       gate_enable;
+  logic [1:0] code_meta;
+  logic [1:0] code_sync;
+  logic [1:0] code_applied;
 
   // Synchronise the reset release
   // Every flop clears on en low through RESET_B, because en low also stops clk.
@@ -26,6 +33,25 @@ module bb_ctrl (
       release_sync <= release_meta;
     end
 
+  // Synchronise the level code
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      code_meta <= 2'b00;
+      code_sync <= 2'b00;
+    end else begin
+      code_meta <= {sel1, sel0};
+      code_sync <= code_meta;
+    end
+
+  // Decode the divider tap, one switch a level
+  always_comb
+    case (code_sync)
+      2'b00:   tap_sel = 4'b0001;
+      2'b01:   tap_sel = 4'b0010;
+      2'b10:   tap_sel = 4'b0100;
+      default: tap_sel = 4'b1000;
+    endcase
+
   // Sample the comparator on the falling edge
   always_ff @(negedge clk or negedge en)
     if (!en) below_sample <= 1'b0;
@@ -35,6 +61,20 @@ module bb_ctrl (
   always_ff @(negedge clk or negedge en)
     if (!en)                         pgood <= 1'b0;
     else if (release_sync && !below) pgood <= 1'b1;
+
+  // Discharge the rail after a code change
+  // The change sets discharge at the falling edge after the new code reaches the divider, ahead of the
+  // sample, because below still answers to the old tap then. Each later sample that finds the rail below
+  // the new trip clears it, so an up-step sinks for one clock period.
+  always_ff @(negedge clk or negedge en)
+    if (!en) begin
+      code_applied <= 2'b00;
+      discharge    <= 1'b0;
+    end else begin
+      code_applied <= code_sync;
+      if (code_sync != code_applied) discharge <= 1'b1;
+      else if (below)                discharge <= 1'b0;
+    end
 
   // Gate the pump clock
   assign gate_enable = below_sample & release_sync;

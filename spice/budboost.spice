@@ -1,15 +1,16 @@
 * budboost top level
 .include ../build/bb_ctrl.spice
 
-.subckt budboost vddh vdd vss vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood
+.subckt budboost vddh vdd vss vref en sel0 sel1 sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood
 
 * Blocks
 xosc en vref clk vdd vss bb_osc
-xctrl clk en below pump_clk pgood vdd vss bb_ctrl
+xctrl clk en below sel0 sel1 pump_clk pgood tap_sel0 tap_sel1 tap_sel2 tap_sel3 discharge vdd vss bb_ctrl
 xnol pump_clk na nb vdd vss bb_nol
 xpump na nb rail vddh vdd vss bb_pump
-xdiv rail tap vss bb_div
+xdiv rail tap tap_sel0 tap_sel1 tap_sel2 vss bb_div
 xcmp tap vref below vdd vss bb_cmp
+xdis rail discharge en vdd vss bb_dis
 
 * Load drivers, one for each output
 xdrv0 sw0 en load0 rail vdd vss bb_drv
@@ -62,5 +63,10 @@ cw_pump_clk pump_clk vss 20f
 cw_below below vss 5f
 cw_vref vref vss 50f
 cw_pgood pgood vss 5f
+cw_tap_sel0 tap_sel0 vss 5f
+cw_tap_sel1 tap_sel1 vss 5f
+cw_tap_sel2 tap_sel2 vss 5f
+cw_tap_sel3 tap_sel3 vss 1f $ code 11 switches nothing, so its output ends at the controller
+cw_discharge discharge vss 5f
 
 .ends

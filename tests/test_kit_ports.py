@@ -179,6 +179,66 @@ def test_stale_output_is_removed(tmp_path, capsys):
                    CASES / "garbled.yosys.spice", CASES / "known.cells.v", output)
 
 
+# Bus bits
+
+def rewritten(tmp_path, name, *replacements):
+    text = (CASES / name).read_text()
+    for old, new in replacements:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_bus_bits_renamed(tmp_path):
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("ready", "ready.0"), ("meta", "state.1"))
+    output = tmp_path / "ctrl.spice"
+    assert run(netlist, CASES / "known.cells.v", output) == 0
+    expected = (CASES / "known.expected.spice").read_text().replace("ready", "ready0").replace("meta", "state1")
+    assert output.read_text() == expected
+
+
+def test_bus_ports_match_the_port_list(tmp_path):
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("pump_clk", "out.0"), ("ready", "out.1"))
+    output = tmp_path / "ctrl.spice"
+    assert run(netlist, CASES / "known.cells.v", output, ports="clk en below out0 out1") == 0
+    assert ".subckt ctrl clk en below out0 out1 vdd vss\n" in output.read_text()
+
+
+def test_bus_ports_against_dotted_port_list(tmp_path, capsys):
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("pump_clk", "out.0"), ("ready", "out.1"))
+    expect_failure(capsys, "ctrl ports are clk en below out0 out1, expected clk en below out.0 out.1",
+                   netlist, CASES / "known.cells.v", tmp_path / "out.spice", ports="clk en below out.0 out.1")
+
+
+def test_bracketed_bus_bits_renamed(tmp_path):
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("pump_clk", "out[0]"), ("ready", "out[1]"))
+    output = tmp_path / "ctrl.spice"
+    assert run(netlist, CASES / "known.cells.v", output, ports="clk en below out0 out1") == 0
+    assert ".subckt ctrl clk en below out0 out1 vdd vss\n" in output.read_text()
+
+
+def test_bus_bit_clash(tmp_path, capsys):
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("ready", "ready.0"), ("meta", "ready0"))
+    expect_failure(capsys, "net ready.0 cannot be renamed ready0, which is taken",
+                   netlist, CASES / "known.cells.v", tmp_path / "out.spice")
+
+
+def test_bus_bits_renamed_alike(tmp_path, capsys):
+    # Check that two bus bits whose renamed names meet, state.10 and state1.0, are refused
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("meta", "state.10"), ("sampled", "state1.0"))
+    expect_failure(capsys, "state10",
+                   netlist, CASES / "known.cells.v", tmp_path / "out.spice")
+
+
+def test_bus_bit_meets_a_renamed_number(tmp_path, capsys):
+    # Check that net.2 is refused beside net 2, which is renamed net2 too
+    netlist = rewritten(tmp_path, "known.yosys.spice", ("meta", "net.2"))
+    expect_failure(capsys, "net2",
+                   netlist, CASES / "known.cells.v", tmp_path / "out.spice")
+
+
 def test_command_exit_code(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "garbled.yosys.spice"),
                              str(CASES / "known.cells.v"), str(STUB_KIT), "-o", str(tmp_path / "out.spice")],

@@ -580,3 +580,133 @@ def test_outputs_command_line(tmp_path, capsys):
     for name in ("t_rise0", "t_recover0", "t_recover5", "t_rise5_max", "off_max", "wrong_outputs", "power5",
                  "gate_stress", "drain_stress", "junction_forward"):
         assert re.search(rf"^{name} = [-0-9.e]+$", out, re.M), name
+
+
+# Rail levels and code steps
+# Codes 00, 11, 00, 01 and 10 from 0, 1.5, 5, 7 and 8.5 us, as in benches/modes.sp
+CODES = ((0.0, 0b00), (1.5e-6, 0b11), (5.0e-6, 0b00), (7.0e-6, 0b01), (8.5e-6, 0b10))
+LEVEL = {0b00: 5.0, 0b01: 4.5, 0b10: 4.0, 0b11: 3.5}
+# Each level's mean offset in %, its ripple in V, and the ramp time to it from the level before
+LEVEL_SHAPE = {0b00: (0.4, 0.08, 1.2e-6), 0b11: (1.0, 0.12, 1.0e-6), 0b01: (-0.5, 0.10, 0.5e-6),
+               0b10: (2.0, 0.14, 0.5e-6)}
+
+
+def code_flops(vectors):
+    """Code synchroniser on the rising edges and its applied copy on the falling edges, 1 ns after each."""
+    time = vectors["time"]
+    rises = np.arange(0.0, time[-1], CLOCK_PERIOD)
+    falls = rises + CLOCK_PERIOD / 2
+
+    def held(edges, values):
+        index = np.searchsorted(edges + FLOP_DELAY, time, side="right") - 1
+        return np.where(index >= 0, values[np.clip(index, 0, None)], 0.0)
+
+    for bit in (0, 1):
+        sel = np.interp(rises - FLOP_DELAY / 2, time, vectors[f"v(sel{bit})"])
+        meta = np.concatenate(([0.0], sel[:-1]))
+        sync = np.concatenate(([0.0], meta[:-1]))
+        vectors[f"v(xdut.xctrl.code_meta{bit})"] = held(rises, meta)
+        vectors[f"v(xdut.xctrl.code_sync{bit})"] = held(rises, sync)
+        applied = np.interp(falls - FLOP_DELAY / 2, time, vectors[f"v(xdut.xctrl.code_sync{bit})"])
+        vectors[f"v(xdut.xctrl.code_applied{bit})"] = held(falls, applied)
+    vectors["v(xdut.xctrl.discharge)"] = np.zeros_like(time)
+    return vectors
+
+
+def modes_vectors(codes=CODES, shape=None):
+    shape = shape or LEVEL_SHAPE
+    time, clock = base(10e-6)
+    rail = np.full_like(time, 5.0)
+    below = np.zeros_like(time)
+    sel0 = np.zeros_like(time)
+    sel1 = np.zeros_like(time)
+    previous = 5.0 * (1 + shape[0b00][0] / 100)
+    ends = [start for start, _ in codes[1:]] + [time[-1] + STEP]
+    for (start, code), end in zip(codes, ends):
+        offset, ripple, ramp = shape[code]
+        centre = LEVEL[code] * (1 + offset / 100)
+        inside = (time >= start) & (time < end)
+        sel0 = np.where(inside, LOGIC * (code & 1), sel0)
+        sel1 = np.where(inside, LOGIC * (code >> 1), sel1)
+
+        # Ramp from the last level, then a sawtooth of bursts every 0.5 us
+        ramping = inside & (time < start + ramp) if start > 0 else np.zeros_like(inside)
+        rail = np.where(ramping, previous + (centre - previous) * (time - start) / ramp, rail)
+        below = np.where(ramping, LOGIC if centre > previous else 0.0, below)
+        teeth, bursts = sawtooth(time, start + (ramp if start > 0 else 0.1e-6), 0.5e-6, centre - ripple / 2,
+                                 centre + ripple / 2, 0.1e-6)
+        settled = inside & ~ramping
+        if start == 0:
+            settled = settled & (time >= 0.1e-6)
+            rail = np.where(inside & (time < 0.1e-6), centre, rail)
+        rail = np.where(settled, teeth, rail)
+        below = np.where(settled, bursts, below)
+        previous = centre
+    vectors = {"time": time, "v(rail)": rail, "v(en)": np.full_like(time, LOGIC), "v(xdut.below)": below,
+               "v(xdut.clk)": clock, "v(vdd)": supply(time), "v(sel0)": sel0, "v(sel1)": sel1}
+    return code_flops(controller(vectors, release=50e-9))
+
+
+def test_modes_known_answers():
+    figures = measure.measure("modes", modes_vectors())
+    print(figures)
+    for code, name in ((0b00, "5v0"), (0b11, "3v5"), (0b01, "4v5"), (0b10, "4v0")):
+        offset, ripple, _ = LEVEL_SHAPE[code]
+        assert figures[f"mean_pct_{name}"] == pytest.approx(offset, abs=0.01)
+        assert figures[f"ripple_{name}"] == pytest.approx(ripple, abs=2e-3)
+    # Linear ramps from 5.02 to 3.535 V in 1 us and back in 1.2 us, into the 5% bands
+    assert figures["t_down"] == pytest.approx((5.02 - 3.675) / (5.02 - 3.535), abs=2e-3)
+    assert figures["t_up"] == pytest.approx((4.75 - 3.535) / (5.02 - 3.535) * 1.2, abs=2e-3)
+    assert figures["code_steps"] == 4
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_modes_settle_takes_the_last_exit(late):
+    vectors = modes_vectors()
+    time = vectors["time"]
+    # A 10 ns spike out of the 3.5 V band, 0.5 or 2.5 us after the step
+    when = 1.5e-6 + (2.5e-6 if late else 0.5e-6)
+    spike = np.clip(1 - np.abs(time - when) / 5e-9, 0.0, None)
+    vectors["v(rail)"] = vectors["v(rail)"] + 0.5 * spike
+    figures = measure.measure("modes", vectors)
+    print(late, figures)
+    if late:
+        assert figures["t_down"] == pytest.approx(2.5, abs=0.01)
+    else:
+        assert figures["t_down"] == pytest.approx((5.02 - 3.675) / (5.02 - 3.535), abs=2e-3)
+
+
+def test_modes_level_never_reached_fails():
+    shape = dict(LEVEL_SHAPE)
+    shape[0b11] = (8.0, 0.12, 1.0e-6)
+    with pytest.raises(measure.MeasureError, match="within 5% of 3.50 V"):
+        measure.measure("modes", modes_vectors(shape=shape))
+
+
+def test_modes_window_without_whole_period_fails():
+    codes = CODES[:3] + ((7.0e-6, 0b01), (7.8e-6, 0b10))
+    with pytest.raises(measure.MeasureError, match="code 01"):
+        measure.measure("modes", modes_vectors(codes=codes))
+
+
+def test_modes_without_the_down_step_fails():
+    codes = ((0.0, 0b00), (1.5e-6, 0b01), (5.0e-6, 0b11), (7.0e-6, 0b10), (8.5e-6, 0b00))
+    with pytest.raises(measure.MeasureError, match="step from 00 to 11"):
+        measure.measure("modes", modes_vectors(codes=codes))
+
+
+def test_modes_code_flop_flip_voids_the_run():
+    vectors = modes_vectors()
+    time = vectors["time"]
+    glitch = (time > 3.012e-6) & (time < 3.02e-6)
+    vectors["v(xdut.xctrl.code_sync0)"] = np.where(glitch, 0.0, vectors["v(xdut.xctrl.code_sync0)"])
+    with pytest.raises(measure.MeasureError, match="code_sync0 changed away from its clock edge"):
+        measure.measure("modes", vectors)
+
+
+@pytest.mark.parametrize("name", ["v(sel1)", "v(xdut.xctrl.discharge)"])
+def test_modes_missing_vector_fails(name):
+    vectors = modes_vectors()
+    del vectors[name]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure("modes", vectors)

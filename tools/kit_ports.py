@@ -12,6 +12,7 @@ SUPPLY_PORTS = ["vdd", "vss"]
 # write_spice names the constant 1 and 0 nets Vdd and Vss unless -pos or -neg is given.
 CONSTANT_NETS = {"Vdd": "vdd", "Vss": "vss"}
 
+BUS_BIT = re.compile(r"^(\w+)(?:\.(\d+)|\[(\d+)\])$")
 JUMPER = re.compile(r"^V\S*\s+(\S+)\s+(\S+)\s+DC\s+0$", re.IGNORECASE)
 MODULE = re.compile(r"\bmodule\s+(\S+)\s*\(([^)]*)\)\s*;(.*?)\bendmodule\b", re.DOTALL)
 DECLARATION = re.compile(r"\b(input|output|inout)\s+(\[[^\]]*\]\s*)?(\w+)\s*;")
@@ -130,8 +131,15 @@ def check_net_names(ports, instances, jumpers):
     for net in nets:
         if net.lower() in SUPPLY_PORTS and net not in CONSTANT_NETS:
             raise NetlistError(f"net {net} would short to the supply port {net.lower()}")
-        if net.isdigit() and f"net{net}" in nets:
-            raise NetlistError(f"net {net} cannot be renamed net{net}, which is taken")
+        if renamed(net) != net and renamed(net) in nets:
+            raise NetlistError(f"net {net} cannot be renamed {renamed(net)}, which is taken")
+
+    # Refuse two renamed nets that meet, such as state.10 and state1.0
+    first_of = {}
+    for net in sorted(nets):
+        if renamed(net) != net and renamed(net) in first_of:
+            raise NetlistError(f"nets {first_of[renamed(net)]} and {net} would both be renamed {renamed(net)}")
+        first_of.setdefault(renamed(net), net)
     for port in ports:
         if port in CONSTANT_NETS:
             raise NetlistError(f"port {port} has the name of a constant net")
@@ -166,15 +174,28 @@ def resolve_jumpers(ports, jumpers):
     return alias
 
 
-def kit_net(net, alias):
-    net = alias.get(net, net)
-    if net in CONSTANT_NETS:
-        return CONSTANT_NETS[net]
+def bus_bit(net):
+    """Name a bus bit as the bus with its index, tap_sel.0 as tap_sel0, because a dot in a node name reads as
+    a level of the SPICE hierarchy."""
+    match = BUS_BIT.match(net)
+    return f"{match.group(1)}{match.group(2) or match.group(3)}" if match else net
+
+
+def renamed(net):
+    """A net's name in the kit netlist, before jumpers are merged."""
+    net = bus_bit(net)
 
     # Rename bare numbers, because node 0 is the global ground in SPICE.
     if net.isdigit():
         return f"net{net}"
     return net
+
+
+def kit_net(net, alias):
+    net = alias.get(net, net)
+    if net in CONSTANT_NETS:
+        return CONSTANT_NETS[net]
+    return renamed(net)
 
 
 def map_instance(instance, yosys_ports, kit_ports, alias):
@@ -225,10 +246,11 @@ def convert(netlist_path, cells_path, kit_path, output_path, expected_ports=None
     name, ports, instances, jumpers = read_yosys_netlist(netlist_path)
 
     # Check the interface
-    if expected_ports is not None and ports != expected_ports:
-        raise NetlistError(f"{name} ports are {' '.join(ports)}, expected {' '.join(expected_ports)}")
     check_net_names(ports, instances, jumpers)
     alias = resolve_jumpers(ports, jumpers)
+    ports = [bus_bit(port) for port in ports]
+    if expected_ports is not None and ports != expected_ports:
+        raise NetlistError(f"{name} ports are {' '.join(ports)}, expected {' '.join(expected_ports)}")
 
     # Map every instance
     lines = [map_instance(instance, yosys_ports, kit_ports, alias) for instance in instances]

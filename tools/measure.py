@@ -31,6 +31,12 @@ SAMPLE_LEAD = 20e-9
 HIGH_FRACTION = 0.9
 LOW_FRACTION = 0.1
 CYCLE_RATE = 10e3
+LEVELS = {0b00: 5.0, 0b01: 4.5, 0b10: 4.0, 0b11: 3.5}
+LEVEL_NAMES = {0b00: "5v0", 0b01: "4v5", 0b10: "4v0", 0b11: "3v5"}
+LEVEL_BAND = 0.05
+CODE_GROUP = 10e-9
+CODE_FLOPS = {"code_meta0": True, "code_meta1": True, "code_sync0": True, "code_sync1": True,
+              "code_applied0": False, "code_applied1": False, "discharge": False}
 
 
 class MeasureError(Exception):
@@ -243,6 +249,9 @@ class Run:
         "phase_b": "v(xdut.xpump.phase_b)",
         "vdd": "v(vdd)",
         "vddh": "v(vddh)",
+        "sel0": "v(sel0)",
+        "sel1": "v(sel1)",
+        **{name: f"v(xdut.xctrl.{name})" for name in CODE_FLOPS},
         **{f"load{index}": f"v(load{index})" for index in range(OUTPUTS)},
         **{f"sw{index}": f"v(sw{index})" for index in range(OUTPUTS)},
     }
@@ -559,6 +568,111 @@ def measure_outputs(run):
     }
 
 
+def code_steps(run):
+    """Changes of the level code, as (time, code before, code after); bit changes within 10 ns are one step."""
+    changes = []
+    for bit, name in ((0, "sel0"), (1, "sel1")):
+        for rising in (True, False):
+            changes.extend((float(when), bit, rising)
+                           for when in crossings(run.time, getattr(run, name), run.logic, rising))
+    code = first = code_start(run)
+    steps = []
+    for when, bit, rising in sorted(changes):
+        after = (code | (1 << bit)) if rising else (code & ~(1 << bit))
+        if steps and when - steps[-1][0] <= CODE_GROUP:
+            steps[-1] = (steps[-1][0], steps[-1][1], after)
+        else:
+            steps.append((when, code, after))
+        code = after
+    return first, steps
+
+
+def code_start(run):
+    return (int(run.sel1[0] > run.logic) << 1) | int(run.sel0[0] > run.logic)
+
+
+def code_flop_faults(run, released):
+    """Changes of the code flops and discharge that follow no clock edge of their own, from the release on."""
+    rises = crossings(run.time, run.clock, run.logic, rising=True)
+    falls = crossings(run.time, run.clock, run.logic, rising=False)
+    faults = []
+    for name, on_rise in CODE_FLOPS.items():
+        edges = rises if on_rise else falls
+        trace = getattr(run, name)
+        changes = np.concatenate([crossings(run.time, trace, run.logic, True),
+                                  crossings(run.time, trace, run.logic, False)])
+        for when in changes[changes > released]:
+            ahead = edges[edges <= when]
+            if ahead.size == 0 or when - ahead[-1] > FLOP_WINDOW:
+                faults.append((float(when), f"{name} changed away from its clock edge"))
+    return sorted(faults)
+
+
+def settle_time(run, start, stop, level, what):
+    """Time from start until the rail is within 5% of level and stays there up to stop."""
+    span = (run.time >= start) & (run.time <= stop)
+    times = run.time[span]
+    outside = np.nonzero(np.abs(run.rail[span] - level) > LEVEL_BAND * level)[0]
+    if times.size == 0 or (outside.size and outside[-1] == times.size - 1):
+        raise MeasureError(f"{what}: rail is not within 5% of {level:.2f} V at {stop * 1e6:.3f} us")
+    return float(times[outside[-1] + 1] - start) if outside.size else 0.0
+
+
+def measure_modes(run):
+    """Figures of the code bench.
+
+    Each code holds from its step to the next one. A level is judged over the whole skip periods between the
+    first and the last trip after the rail has settled within 5% of it, in the first window that the code
+    holds, and the 00 to 11 and 11 to 00 steps give t_down and t_up.
+    """
+    released = check_controller(run)
+    faults = code_flop_faults(run, released)
+    if faults:
+        listed = "; ".join(f"{what} at {when * 1e6:.3f} us" for when, what in faults[:4])
+        raise MeasureError(f"{len(faults)} code flop faults ({listed}), so the run is void")
+    first, steps = code_steps(run)
+    if not steps:
+        raise MeasureError("the level code never changes")
+    falls = trips(run.time, run.below, run.clock, run.logic)
+    falls = falls[falls > released]
+    windows = [(released, first)] + [(when, after) for when, _, after in steps]
+    ends = [when for when, _, _ in steps] + [float(run.time[-1])]
+
+    figures = {}
+    judged = set()
+    for (start, code), stop in zip(windows, ends):
+        level = LEVELS[code]
+        name = LEVEL_NAMES[code]
+        settle = settle_time(run, start, stop, level, f"code {code:02b} from {start * 1e6:.3f} us")
+        if code in judged:
+            figures.setdefault(f"t_settle_{name}_again", settle * 1e6)
+            continue
+        begin, end, periods = skip_window(falls, start + settle, stop, f"code {code:02b}")
+        grid = (run.time >= begin) & (run.time <= end)
+        mean = average(run.time, run.rail, begin, end)
+        figures[f"mean_pct_{name}"] = 100 * (mean - level) / level
+        figures[f"ripple_{name}"] = float(np.ptp(run.rail[grid]))
+        figures[f"mean_{name}"] = mean
+        figures[f"periods_{name}"] = periods
+        figures[f"t_settle_{name}"] = settle * 1e6
+        judged.add(code)
+    missing = sorted(LEVEL_NAMES[code] for code in set(LEVELS) - judged)
+    if missing:
+        raise MeasureError(f"the bench never holds level {', '.join(missing)}")
+
+    # Take the two steps between 5.0 and 3.5 V
+    down = [(when, stop) for (when, before, after), stop in zip(steps, ends[1:]) if (before, after) == (0b00, 0b11)]
+    up = [(when, stop) for (when, before, after), stop in zip(steps, ends[1:]) if (before, after) == (0b11, 0b00)]
+    if not down or not up:
+        raise MeasureError("the bench lacks a step from 00 to 11 or from 11 to 00")
+    figures["t_down"] = settle_time(run, down[0][0], down[0][1], LEVELS[0b11], "step 00 to 11") * 1e6
+    figures["t_up"] = settle_time(run, up[0][0], up[0][1], LEVELS[0b00], "step 11 to 00") * 1e6
+    span = (run.time >= down[0][0]) & (run.time <= down[0][1])
+    figures["rail_min_3v5"] = float(np.min(run.rail[span]))
+    figures["code_steps"] = len(steps)
+    return figures
+
+
 def measure_pump(run):
     return phase_figures(run.time, run.phase_a, run.phase_b, run.vdd, run.vddh, PUMP_CLOCK_START)
 
@@ -573,6 +687,8 @@ BENCHES = {
     "outputs": (measure_outputs, ("rail", "en", "below", "clock", "pump_clock", "power", "vdd", *CONTROLLER,
                                   *(f"load{index}" for index in range(OUTPUTS)),
                                   *(f"sw{index}" for index in range(OUTPUTS)))),
+    "modes": (measure_modes, ("rail", "en", "below", "clock", "pump_clock", "vdd", "sel0", "sel1", *CONTROLLER,
+                              *CODE_FLOPS)),
     "pump": (measure_pump, ("phase_a", "phase_b", "vdd", "vddh")),
 }
 
@@ -585,7 +701,7 @@ def measure(bench, vectors):
     return function(Run(vectors, needed, PREFIX.get(bench, "xdut.")))
 
 
-STRESS_BENCHES = ("startup", "regulate", "switchon", "outputs")
+STRESS_BENCHES = ("startup", "regulate", "switchon", "outputs", "modes")
 
 
 def main(argv=None):
