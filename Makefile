@@ -82,7 +82,7 @@ record: ctrl layout
 	rm -rf build/plots/record
 	signoff sim $(CONFIG) record --corner tt --out build/plots/record
 
-# Datasheet plots from four whole-circuit runs and the model record
+# Datasheet plots from five whole-circuit runs and the model record
 # Each run has its own stamp, so make -j runs them side by side. The startup run also takes the 1.62 V point
 # of the fast-ring rows and needs two cores. The layout is order-only because it is redrawn on every make,
 # and its script stands in for it as a prerequisite.
@@ -90,7 +90,7 @@ PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) 
 	benches/threshold.sp tools/measure.py tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
 
 plots: setup build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp \
-	build/plots/outputs_tt.stamp record
+	build/plots/outputs_tt.stamp build/plots/modes_tt.stamp record
 	python3 doc/plots.py --runs build/plots --out doc
 
 build/plots/startup_tt.stamp: benches/startup.sp $(PLOT_INPUTS) | layout
@@ -111,4 +111,9 @@ build/plots/switchon_tt.stamp: benches/switchon.sp $(PLOT_INPUTS) | layout
 build/plots/outputs_tt.stamp: benches/outputs.sp $(PLOT_INPUTS) | layout
 	rm -rf build/plots/outputs_tt
 	signoff sim $(CONFIG) outputs --corner tt --out build/plots/outputs_tt
+	touch $@
+
+build/plots/modes_tt.stamp: benches/modes.sp benches/threshold_on.sp $(PLOT_INPUTS) | layout
+	rm -rf build/plots/modes_tt
+	signoff sim $(CONFIG) modes --corner tt --out build/plots/modes_tt
 	touch $@

@@ -4,7 +4,7 @@
 
 * Code times
 * Code 00 until t_down, then 11, 00 again from t_up, 01 from t_4v5 and 10 from t_4v0
-.param t_down=1.5u t_up=5u t_4v5=7u t_4v0=8.5u t_stop=10u
+.param t_down=0.8u t_up=4.5u t_4v5=7.2u t_4v0=8.7u t_stop=10.2u
 
 * Enable rises with the supplies
 ven en_s 0 pwl(0 0 100n {vdd})

@@ -190,3 +190,18 @@ Start-up runs past their time limit under load
 ----------------------------------------------
 
 A sign-off run made while three crossing runs shared the machine stopped ``startup`` at ss_cold after its 15 minutes, although the same run takes about 8 minutes when the machine is not overloaded, because every run took about twice as long. The whole-circuit benches and the model bench may now take 25 minutes, which is still inside the 30 that a run may take.
+
+Divider tap sagging at the low levels
+-------------------------------------
+
+The first switched ladder kept the 250 fF and 726 fF tap capacitors and gave each level segment a capacitor with the RC of the lower leg. At tt a rail step reached the tap at once at 5.0 V, but at 4.0 and 3.5 V the tap took 95% and 91% of the step and then sagged to 92% and 87% for about 700 ns, so ``div`` gave a settling time of 360 ns and 714 ns. Two causes added up. The 55 fF of tap load sits on vss and not on the bottom of the lower leg, so below 5.0 V it adds to the bottom of the capacitive divider, and the inner nodes' compensation was sized for the 33-unit ladder of 5.0 V, which leaves the nodes short of charge at the low levels. The tap capacitors are now doubled (500 fF and 1.51 pF), which halves the inner nodes' pull on the tap, the inner nodes are compensated for a lower leg of 11 units between the levels, and the segment capacitors were trimmed at tt until the tap took 100 to 102% of a step at once at every code. Compensating for 11.5 units instead overshot 5.0 V past 105% for 200 to 300 ns.
+
+Comparator kickback in the divider bench
+----------------------------------------
+
+The ``div`` bench stepped the rail from 4.9 to 5.0 V, through the trip, so the comparator switched about 140 ns after the step and its kickback lifted the tap by about 1 mV, 5% of the step, at ss_cold. The step now goes from 96.5% to 98.5% of the level, under the trip, so the tap figures show the divider alone with the comparator's input as its load. The comparator's own response to a crossing is judged by the ``cmp`` and ``offset`` benches.
+
+Sink stopped far above a new level
+----------------------------------
+
+The first ``modes`` runs stepped the code from 00 to 01 and saw ``discharge`` clear one or two clock periods after it was set, with the rail still at 4.72 V (ff_hot) and 4.77 V (ss_cold) against the 4.455 V trip. The rail then fell only by its 100 uA of load, and the 4.5 V window held no whole skip period. A new code changes the divider's ratio, but the tap follows only with the compensated divider's time constant (about 0.5 us), because the level segment's speed-up capacitor must be charged through the ladder. Until then the tap reads the rail below the new trip too early, so the first sample that clears the sink comes too soon. A faster divider would need smaller tap capacitors, which the inner nodes' charge then moves by more than 5%. The controller now holds a settle window of 32 samples after a change, in which the sink runs on every sample that finds the rail above the trip and stops on one that finds it below. The rail then follows the tap down, and never goes under the trip by more than one sample of sink current. After the window the sink runs until the first sample that finds the rail below the trip, as before.

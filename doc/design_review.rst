@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation (S1 and R1 to R8). The first whole circuit was reviewed from its netlists and the waveforms of its sign-off runs, with a few runs at other simulator settings (R9 and R10), the plan for the drawn pump core and the model was reviewed by reading alone (R11 to R15), the signed-off circuit was reviewed from a clean-clone CI run (R16 to R19), and the plan for five outputs and a programmable rail by reading and arithmetic alone (R20 to R22, of which R20 belongs to the programmable rail and is not yet built). Each finding below was worked through a concrete failing case, and the design or the plan was changed before the work it concerns. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
+The plan was reviewed before any circuit was drawn, by reading and arithmetic with no simulation (S1 and R1 to R8). The first whole circuit was reviewed from its netlists and the waveforms of its sign-off runs, with a few runs at other simulator settings (R9 and R10), the plan for the drawn pump core and the model was reviewed by reading alone (R11 to R15), the signed-off circuit was reviewed from a clean-clone CI run (R16 to R19), and the plan for five outputs and a programmable rail by reading and arithmetic alone (R20 to R22). Each finding below was worked through a concrete failing case, and the design or the plan was changed before the work it concerns. No limit of the specification was eased. The last column names the bench or run that shows the fix; where that run is not yet part of sign-off, the row of ``signoff/pending`` that holds it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -127,14 +127,19 @@ Five outputs and the review's repairs
      - major
      - The pump is fitted through its current with the rail held at 3.0 V and at 5.0 V, and the model starts from the rail's passive level at the first pump edge. The model bench's transistor run is one start-up from zero with output 0 on that runs on into regulation, and gives both ``rail_error`` and ``startup_error_pct``.
      - Own row ``model_startup_error`` (at most 10%, every corner); ``model_error``; ``tests/test_model.py``.
+   * - R20
+     - A transmission-gate selector at the tap cannot pass 1.2 V at ss_cold, where VDD is 1.62 V, so the tap would reach the comparator only through subthreshold leakage, and bursts, ripple and mean would follow that leakage.
+     - critical
+     - The comparator stays on one tap. Three nfet_01v8 switches with their source on vss short the lowest segments of the ladder (1.217, 1.653 and 2.375 units under the 8-unit lower leg), so no switch sees more than VDD and each has VDD of gate drive. Each is 69 ohm at ss_cold, under 0.1% of the segments it shorts, and each segment carries a speed-up capacitor that its switch shorts with it.
+     - ``div`` at every code and corner (``divider_ratio``, ``divider_jump``, ``divider_dip``, ``divider_settle``); ``level_*`` and ``level_ripple_*`` of ``modes`` at every corner.
    * - R21
      - A bench that starts at the threshold could start with junctions forward-biased and a wrong first burst, because nodes that no ``.ic`` sets start at 0 V under ``uic``.
      - major
-     - ``junction_forward`` is judged once every supply is within 5% of its final value. ``benches/threshold.py`` presets the ladder, the pump and the drivers of outputs 1 to 4 in their off state, because with their pull-up gates at 0 V they charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst. ``switchon`` and ``outputs`` also preset output 0 off.
-     - ``junction_forward`` in ``regulate``, ``switchon`` and ``outputs``; ``model_error``.
+     - ``junction_forward`` is judged once every supply is within 5% of its final value. The switched ladder of R20 has no node above VDD. ``benches/threshold.py`` presets the ladder for the bench's code, switched nodes included, the pump and the drivers of outputs 1 to 4 in their off state, because with their pull-up gates at 0 V they charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst. ``switchon`` and ``outputs`` also preset output 0 off.
+     - ``junction_forward`` in ``regulate``, ``switchon``, ``outputs`` and ``modes``; ``model_error``.
    * - R22
      - The planned five-output and mode benches as separate decks, and a second transistor run in the model bench, would bring CI near its 30 minutes.
      - major
-     - One ``outputs`` deck a corner holds every five-output figure, and the model bench's one transistor run gives both model figures.
+     - One ``outputs`` deck a corner holds every five-output figure, one ``modes`` deck a corner steps through every code with all five outputs on and holds both code steps, and the model bench's one transistor run gives both model figures.
      - CI time recorded with each change.
 

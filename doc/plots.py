@@ -234,6 +234,40 @@ def plot_outputs(runs, out):
     return folder
 
 
+def plot_modes(runs, out):
+    vectors, folder, raw = load_run(runs, "modes", "tt")
+    time, rail, below, pump_clk, discharge, sel0, sel1, vdd = pick(
+        vectors, raw, "time", "v(rail)", "v(xdut.below)", "v(xdut.pump_clk)", "v(xdut.discharge)", "v(sel0)",
+        "v(sel1)", "v(vdd)")
+    try:
+        figures = measure.measure("modes", vectors)
+    except measure.MeasureError as error:
+        raise PlotError(f"{raw}: {error}") from None
+    us = time * 1e6
+
+    # Draw the rail with every level and its 5% band
+    fig, (top, strip) = figure(2, [3, 2])
+    for code, level in measure.LEVELS.items():
+        top.axhspan(0.95 * level, 1.05 * level, color=COLORS["band"], alpha=0.08, linewidth=0)
+        top.axhline(level, color=COLORS["band"], linewidth=0.6, linestyle="--")
+        top.text(us[-1], level, f" {code:02b}", va="center", fontsize=7)
+    top.plot(us, rail, color=COLORS["rail"], linewidth=0.9, label="rail")
+    top.set_ylabel("V")
+    top.set_ylim(3.0, 5.4)
+    top.set_title(f"{title('modes', 'tt', folder)}
+five outputs on: t_down {figures['t_down']:.2f} us, "
+                  f"t_up {figures['t_up']:.2f} us", fontsize=9)
+    tidy(top)
+
+    # Draw the code, the sink and the pump beneath
+    lanes = [("sel1", sel1), ("sel0", sel0), ("discharge", discharge), ("below", below), ("pump_clk", pump_clk)]
+    logic_strip(strip, us, lanes, float(np.max(vdd)))
+    strip.set_xlabel("time (us)")
+    strip.set_xlim(us[0], us[-1])
+    save(fig, os.path.join(out, "plot_modes.png"))
+    return folder
+
+
 def read_record(path):
     """Columns of a model record, with X and Z in the logic columns read as NaN."""
     if not os.path.isfile(path):
@@ -296,7 +330,7 @@ def plot_record(path, out):
     return path
 
 
-PLOTS = ("startup", "ripple", "switchon", "outputs", "record")
+PLOTS = ("startup", "ripple", "switchon", "outputs", "modes", "record")
 
 
 def main(argv=None):
@@ -317,6 +351,7 @@ def main(argv=None):
         "ripple": lambda: plot_ripple(args.runs, args.out),
         "switchon": lambda: plot_switchon(args.runs, args.out),
         "outputs": lambda: plot_outputs(args.runs, args.out),
+        "modes": lambda: plot_modes(args.runs, args.out),
         "record": lambda: plot_record(record, args.out),
     }
     # Make each plot, and go on past a failed one

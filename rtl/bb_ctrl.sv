@@ -21,6 +21,10 @@ module bb_ctrl (
   logic [1:0] code_meta;
   logic [1:0] code_sync;
   logic [1:0] code_applied;
+  logic [4:0] settle_count;
+
+  // Samples after a code change while the tap settles, about three time constants of the divider
+  localparam int SETTLE_PERIODS = 32;
 
   // Synchronise the reset release
   // Every flop clears on en low through RESET_B, because en low also stops clk.
@@ -64,16 +68,27 @@ module bb_ctrl (
 
   // Discharge the rail after a code change
   // The change sets discharge at the falling edge after the new code reaches the divider, ahead of the
-  // sample, because below still answers to the old tap then. Each later sample that finds the rail below
-  // the new trip clears it, so an up-step sinks for one clock period.
+  // sample, because below still answers to the old tap then. The tap follows a new code only with the
+  // divider's time constant of about 0.5 us, and until then it reads the rail as below the new trip too
+  // early. For SETTLE_PERIODS samples after a change the sink therefore runs on every sample that finds
+  // the rail above the trip, and stops on one that finds it below. After that it runs until the first
+  // sample that finds the rail below the trip, so an up-step sinks for one clock period.
   always_ff @(negedge clk or negedge en)
     if (!en) begin
       code_applied <= 2'b00;
+      settle_count <= '0;
       discharge    <= 1'b0;
     end else begin
       code_applied <= code_sync;
-      if (code_sync != code_applied) discharge <= 1'b1;
-      else if (below)                discharge <= 1'b0;
+      if (code_sync != code_applied) begin
+        settle_count <= SETTLE_PERIODS - 1;
+        discharge    <= 1'b1;
+      end else if (settle_count != 0) begin
+        settle_count <= settle_count - 1'b1;
+        discharge    <= !below;
+      end else if (below) begin
+        discharge <= 1'b0;
+      end
     end
 
   // Gate the pump clock

@@ -252,6 +252,7 @@ class Run:
         "sel0": "v(sel0)",
         "sel1": "v(sel1)",
         **{name: f"v(xdut.xctrl.{name})" for name in CODE_FLOPS},
+        "discharge": "v(xdut.discharge)",
         **{f"load{index}": f"v(load{index})" for index in range(OUTPUTS)},
         **{f"sw{index}": f"v(sw{index})" for index in range(OUTPUTS)},
     }

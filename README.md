@@ -1,6 +1,6 @@
 # budboost
 
-budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. Its core (both phase paths, the transfer devices and the flying capacitors) is drawn by a klayout.db script and simulated from its extraction. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. Five 5 V drivers, each with its own command, switch the rail onto the gates of five high-side load switches at up to 10 kHz.
+budboost is a regulated charge-pump gate-drive rail for a power-management chip in SKY130. A three-stage Dickson pump of diode-connected nfet_g5v0d10v5 devices, each in its own deep n-well, makes an untrimmed 5.0 V rail from a 3.0 to 3.6 V input. Its core (both phase paths, the transfer devices and the flying capacitors) is drawn by a klayout.db script and simulated from its extraction. A comparator watches a res_high_po divider of the rail against the 1.2 V reference, and a pulse-skipping controller in sky130_fd_sc_hd gates the pump clock from it. Five 5 V drivers, each with its own command, switch the rail onto the gates of five high-side load switches at up to 10 kHz. Two code inputs, `sel1` and `sel0`, set the rail to 5.0, 4.5, 4.0 or 3.5 V: nMOS switches short the lowest segments of the divider, and a resistor-limited sink pulls the rail down after a step to a lower level.
 
 ```
  VREF ──┬──────────────┬──────────────────────────────────────┐
@@ -8,10 +8,14 @@ budboost is a regulated charge-pump gate-drive rail for a power-management chip 
    ┌────┴────┐   clk ┌─┴─────────┐ pump_clk ┌────────┐ na,nb ┌─┴──────────────────────────┐
 EN─┤ bb_osc  ├──────►│ bb_ctrl   ├─────────►│ bb_nol ├──────►│ bb_pump (drawn core)       │
    │ starved │       │ sample,   │          │ non-   │       │ bb_phase A ─► C1, C3       │
-   │ ring    │       │ clock gate├──► PGOOD │ overlap│       │ bb_phase B ─► C2           │
-   └─────────┘       └─────▲─────┘          └────────┘       │ D1..D4, VDDH ─► RAIL       │
-                      below│                                 └─────────────┬──────────────┘
-                     ┌─────┴─────┐   tap   ┌────────┐                      │ RAIL ── reservoir
+   │ ring    │ SEL0 ►│ clock gate├──► PGOOD │ overlap│       │ bb_phase B ─► C2           │
+   └─────────┘ SEL1 ►│ level code│          └────────┘       │ D1..D4, VDDH ─► RAIL       │
+                     └──▲──┬───┬─┘                           └─────────────┬──────────────┘
+                   below│  │   │ discharge    ┌────────┐                   │ RAIL ── reservoir
+                        │  │   └─────────────►│ bb_dis ├───────────────────┤
+                        │  │ tap_sel          └────────┘                   │
+                        │  └─────────────────┐                             │
+                     ┌──┴────────┐   tap   ┌─▼──────┐                      │
                      │ bb_cmp    │◄────────┤ bb_div ├──────────────────────┤
                      └───────────┘         └────────┘                      │
                                                                            │
@@ -72,12 +76,12 @@ The CI run on commit 5fdf8c9 took 29.8 minutes on 8 cores, with both configurati
 | bb_osc | done | `osc` | done | not needed | not needed |
 | bb_nol | done | `shifters` (outside CI) | done | not needed | not needed |
 | bb_pump (bb_phase A and B, D1 to D4, C1 to C3) | done | `pump`, `phase_b`, `shifters` | done, extracted | drawn, DRC and LVS clean | capacitance, simulated in every bench |
-| bb_div | done | `div`, `offset` | done | planned, after the programmable rail | |
-| bb_cmp | done | `cmp`, `offset` | done | planned, after the programmable rail | |
-| bb_drv, five instances | done | `drv` | done, `outputs` for all five | planned, after the programmable rail | |
-| bb_ctrl | RTL, synthesised | `logic` (`dv/tb_logic.sv`, `dv/tb_ctrl_reset.sv`) | done, as kit cells | placed and routed by `flow` (not part of the analog top) | kit cells extracted |
+| bb_div, switched ladder of four levels | done | `div` at every code, `offset` | done, `modes` for every code | planned | |
+| bb_cmp | done | `cmp`, `offset` | done | planned | |
+| bb_drv, five instances | done | `drv` | done, `outputs` for all five | planned | |
+| bb_dis | done | `dis` | done, `modes` | planned | |
+| bb_ctrl, with the level code and discharge | RTL, synthesised | `logic` (`dv/tb_logic.sv`, `dv/tb_ctrl_reset.sv`) | done, as kit cells | placed and routed by `flow` (not part of the analog top) | kit cells extracted |
 | Model, five outputs | `model/bb_model.sv` around `rtl/bb_ctrl.sv` | `model`, `record` | compared with a start-up from zero into regulation at every corner | | |
-| Programmable rail (bb_dis, switched bb_div, code logic) | not built | | | | |
 
 The drawn pump core is signed off on its own by `signoff run signoff/bb_pump.toml` (DRC in KLayout and Magic, LVS in Netgen, and the pump output with 25 uA of load on the extraction at every corner). The crossings of the supply, temperature and passives ranges that no corner covers are run outside CI, and `doc/crossings.rst` lists them with their commands and figures. The datasheet is `doc/datasheet.md`.
 

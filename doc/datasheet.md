@@ -13,6 +13,7 @@ The order below is the order of the `budboost` subcircuit in `spice/budboost.spi
 | `vss` | ground | 0 V | Common ground and substrate |
 | `vref` | input | 1.2 V | Reference, fed through 100 ohm in every bench, at most 7.6 uA drawn in regulation |
 | `en` | input | 1.8 V logic | Enable. Low stops the oscillator and the pump, clears the controller and pulls every load low |
+| `sel0`, `sel1` | input | 1.8 V logic | Level code of the rail (see the table below) |
 | `sw0` to `sw4` | input | 1.8 V logic | Switch commands, one for each output; high turns that load switch on |
 | `rail` | output | 5.0 V | Regulated rail with its reservoir |
 | `load0` to `load4` | output | 0 V or the rail | Gates of the five load switches |
@@ -33,6 +34,19 @@ The three sign-off corners are tt (1.8 V, 3.3 V, 25 C), ss_cold (1.62 V, 3.0 V, 
 ## Operation
 
 When `en` rises the ring starts within one period, and two flops release the controller on the following rising clock edges. The pump then runs every cycle until the rail passes the comparator's trip of about 4.95 V. `pgood` rises at the first falling clock edge that samples the comparator low. From then on the controller passes a clock pulse to the pump only when the last falling-edge sample found the rail below the trip, so the rail rises by one pump cycle and droops on its load until the next trip. At ff_hot every burst is a single cycle.
+
+The level code sets the rail as the table below shows. Code 00 is the rail of the specification, and every locked bench runs at it.
+
+| `sel1` | `sel0` | Rail level | Trip | Lower leg of the divider |
+|---|---|---|---|---|
+| 0 | 0 | 5.0 V | 4.95 V | 8 units |
+| 0 | 1 | 4.5 V | 4.455 V | 9.217 units |
+| 1 | 0 | 4.0 V | 3.96 V | 10.870 units |
+| 1 | 1 | 3.5 V | 3.465 V | 13.245 units |
+
+The comparator always watches the same tap against the 1.2 V reference. Below the divider's lower leg sit three further segments, and three nfet_01v8 switches with their source on vss short the lowest ones, so that a higher level has a shorter lower leg. The controller takes `sel1` and `sel0` through two flops each on the rising clock edge and drives one switch from the decoded code, so a code change reaches the divider two to three clock periods after it is applied. You can change the code at any time while `en` is high. The code is cleared to 00 while `en` is low, and the applied code follows two rising clock edges after enable.
+
+When the code steps down, the rail is above the new trip and the pump stays off. The controller sets `discharge` at the first falling clock edge after the new code reaches the divider, and `bb_dis` then sinks 260 to 460 uA from the rail through a res_high_po resistor and an nfet_g5v0d10v5 switch. `discharge` is cleared at the first falling-edge sample that finds the rail below the new trip, and regulation goes on from there. When the code steps up, `discharge` is set for one clock period only, because the rail is already below the new trip, and the pump runs every cycle until the rail reaches it. The sink never runs while `en` is low.
 
 When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, a dip of about 160 mV. All five switching on at once take about 500 pC, and the rail dips by 0.6 to 0.75 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.6 to 1.1 us. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low.
 
