@@ -7,11 +7,18 @@ module bb_model #(
   parameter real PERIOD_NS     = 50.0,     // ring oscillator period
   parameter real PUMP_VOC      = 8.4,      // pump line through its two fitted points, rail at zero current, V
   parameter real PUMP_ROUT     = 4.6e3,    // and its slope at the ring frequency, ohm
-  parameter real TRIP          = 4.95,     // rail at which below changes, V
+  parameter real TRIP          = 4.95,     // rail at which below changes at code 00, V
+  parameter real TRIP1         = 4.455,    // at code 01
+  parameter real TRIP2         = 3.96,     // at code 10
+  parameter real TRIP3         = 3.465,    // at code 11
   parameter real DELAY_FALL_NS = 10.0,     // below falls after the rail rises through the trip
   parameter real DELAY_RISE_NS = 10.0,     // below rises after the rail falls through the trip
   parameter real C_RAIL        = 470e-12,  // reservoir and every other capacitance on the rail, F
-  parameter real R_RAIL        = 880e3,    // divider and leakage from the rail, ohm
+  parameter real R_RAIL        = 880e3,    // divider and leakage from the rail at code 00, ohm
+  parameter real R_RAIL1       = R_RAIL,   // at code 01
+  parameter real R_RAIL2       = R_RAIL,   // at code 10
+  parameter real R_RAIL3       = R_RAIL,   // at code 11
+  parameter real R_SINK        = 12e3,     // rail sink while discharge and en are high, ohm
   parameter real C_LOAD        = 20e-12,   // load switch gate of each output, F
   parameter real I_LOAD        = 20e-6,    // load current of each output while on, A
   parameter real SINK_KNEE     = 0.05,     // load current falls as tanh(Vload / SINK_KNEE) near ground, V
@@ -21,6 +28,7 @@ module bb_model #(
   parameter real LOAD_START    = 0.0
 ) (
   input  logic       en,
+  input  logic [1:0] sel,
   input  logic [4:0] sw,
   output logic       clk,
   output logic       below,
@@ -35,6 +43,9 @@ module bb_model #(
   real drive [0:OUTPUTS-1];
   real drive_total = 0.0;
   real cross_time = 0.0;
+  real trip = TRIP;
+  real r_rail = R_RAIL;
+  real sink = 0.0;
   logic rail_low = 1'b1;
 
   // A first-order edge covers 10 to 90% in ln(9) time constants
@@ -64,12 +75,19 @@ module bb_model #(
   end
 
   // Controller RTL
+  logic [3:0] tap_sel;
+  logic       discharge;
+
   bb_ctrl ctrl (
-    .clk      (clk),
-    .en       (en),
-    .below    (below),
-    .pump_clk (pump_clk),
-    .pgood    (pgood)
+    .clk       (clk),
+    .en        (en),
+    .below     (below),
+    .sel0      (sel[0]),
+    .sel1      (sel[1]),
+    .pump_clk  (pump_clk),
+    .pgood     (pgood),
+    .tap_sel   (tap_sel),
+    .discharge (discharge)
   );
 
   // Pump charge per gated cycle
@@ -94,15 +112,24 @@ module bb_model #(
       drive_total = drive_total + drive[k];
     end
 
-    // Rail discharge by the divider and the drivers
-    // C dV/dt = -(Vrail / Rrail + Idrive)
-    rail = rail - (rail / R_RAIL + drive_total) * STEP / C_RAIL;
+    // Divider tap and sink
+    case (tap_sel)
+      4'b0010: begin trip = TRIP1; r_rail = R_RAIL1; end
+      4'b0100: begin trip = TRIP2; r_rail = R_RAIL2; end
+      4'b1000: begin trip = TRIP3; r_rail = R_RAIL3; end
+      default: begin trip = TRIP;  r_rail = R_RAIL;  end
+    endcase
+    sink = (en === 1'b1 && discharge === 1'b1) ? rail / R_SINK : 0.0;
+
+    // Rail discharge by the divider, the sink and the drivers
+    // C dV/dt = -(Vrail / Rrail + Vrail / Rsink + Idrive)
+    rail = rail - (rail / r_rail + sink + drive_total) * STEP / C_RAIL;
 
     // Comparator
     // below follows the rail one delay after it crosses the trip, and a crossing that reverses
     // inside the delay is lost.
-    if ((rail < TRIP) != rail_low) begin
-      rail_low = (rail < TRIP);
+    if ((rail < trip) != rail_low) begin
+      rail_low = (rail < trip);
       cross_time = $realtime;
     end
     if (below !== rail_low && $realtime - cross_time >= (rail_low ? DELAY_RISE_NS : DELAY_FALL_NS))

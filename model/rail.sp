@@ -7,13 +7,15 @@ Vvdd vdd 0 {vdd}
 Vvref vrsrc 0 1.2
 Rvref vrsrc vref 100
 Ven en 0 0
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
 Vsw0 sw0 0 0
 Vsw1 sw1 0 0
 Vsw2 sw2 0 0
 Vsw3 sw3 0 0
 Vsw4 sw4 0 0
 
-xdut vddh vdd 0 vref en sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
+xdut vddh vdd 0 vref en sel0 sel1 sw0 sw1 sw2 sw3 sw4 rail load0 load1 load2 load3 load4 pgood budboost
 Cload0 load0 0 20p
 Cload1 load1 0 20p
 Cload2 load2 0 20p

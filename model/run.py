@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import types
 
 import numpy as np
 
@@ -32,6 +33,15 @@ RECORD = {"LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 20e3, "SW_HALF_NS": 
           "SW_OUTPUTS": OUTPUTS, "STOP_NS": 1e6, "DUMP_NS": 20.0}
 RECORD_SETTLE = 10e-6
 RECORD_AFTER = 20e-6
+
+# Level code steps of the record, as (time, code), each 5 us clear of the switch edges on the 10 us grid
+RECORD_LEVELS = ((0.0, 0b00), (305e-6, 0b11), (505e-6, 0b00), (655e-6, 0b01), (805e-6, 0b10))
+
+# Divider levels, code 00 first, and the rail points of model/sink.sp in mV
+CODES = (0b00, 0b01, 0b10, 0b11)
+SINK_MILLIVOLTS = (3500, 3750, 4000, 4250, 4500, 4750, 5000)
+SINK_FIT_LIMIT_PCT = 5.0
+LEAK_TOLERANCE = 0.02
 
 
 class RunError(Exception):
@@ -85,15 +95,21 @@ def start_spice(name, deck, folder):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def finish_spice(name, process, folder, needed):
-    """Wait for ngspice and read the figures that the deck printed."""
-    code = process.wait()
-    text = open(os.path.join(folder, "run.log")).read()
+def read_figures(text):
+    """Every "name = number" line of a log; a name printed again keeps its last value."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def finish_spice(name, process, folder, needed):
+    """Wait for ngspice and read the figures that the deck printed."""
+    code = process.wait()
+    text = open(os.path.join(folder, "run.log")).read()
+    figures = read_figures(text)
     if code != 0 or re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
         tail = "\n".join(text.splitlines()[-5:])
         raise RunError(f"{name} failed (exit {code}) in {folder}:\n{tail}")
@@ -117,6 +133,56 @@ def pump_line(v_light, i_light, v_heavy, i_heavy):
                        f"{v_heavy:.4g} V do not make a falling line")
     resistance = (v_light - v_heavy) / (i_heavy - i_light)
     return v_light + i_light * resistance, resistance
+
+
+def level_parameters(trips, r_rail):
+    """Trip and rail resistance of every code.
+
+    Only the divider changes with the code, so each code keeps the rest of the rail's conductance at rest and swaps
+    code 00's divider for its own. Code 00 keeps the rail's measured resistance as it is.
+    """
+    missing = [f"{code:02b}" for code in CODES if code not in trips]
+    if missing:
+        raise RunError(f"no trip run for code {', '.join(missing)}")
+    for code in CODES:
+        for name in ("trip", "r_div_mohm"):
+            if not (np.isfinite(trips[code].get(name, np.nan)) and trips[code][name] > 0):
+                raise RunError(f"code {code:02b}: {name} is missing or not positive")
+    # Take a rest of the rail that comes out under zero by up to LEAK_TOLERANCE of the whole as none, because
+    # the divider is nearly all of the rail's load and the two runs hold the rail at 4.95 and 5.0 V.
+    leak = 1 / r_rail - 1 / (trips[0b00]["r_div_mohm"] * 1e6)
+    if leak < -LEAK_TOLERANCE / r_rail:
+        raise RunError(f"code 00 divider of {trips[0b00]['r_div_mohm']:.4g} Mohm draws more than the whole rail "
+                       f"at rest, {r_rail / 1e6:.4g} Mohm")
+    leak = max(leak, 0.0)
+    parameters = {}
+    for code in CODES:
+        suffix = str(code) if code else ""
+        parameters[f"TRIP{suffix}"] = trips[code]["trip"]
+        divider = trips[code]["r_div_mohm"] * 1e6
+        parameters[f"R_RAIL{suffix}"] = r_rail if code == 0b00 else 1 / (leak + 1 / divider)
+    return parameters
+
+
+def sink_points(figures):
+    """Rail and sink current of every point that model/sink.sp printed."""
+    return {millivolts / 1e3: figures[f"sink_ua_{millivolts}"] * 1e-6 for millivolts in SINK_MILLIVOLTS}
+
+
+def sink_fit(points):
+    """Resistance of the least-squares line through the origin, and its worst point's error in percent."""
+    volts = np.array(sorted(points), dtype=float)
+    amps = np.array([points[volt] for volt in sorted(points)], dtype=float)
+    if volts.size < 2 or not (np.all(np.isfinite(volts)) and np.all(np.isfinite(amps))):
+        raise RunError("sink fit: fewer than two points, or a point that is not a number")
+    if np.any(volts <= 0) or np.any(amps <= 0):
+        raise RunError("sink fit: the sink does not draw current from the rail at every point")
+    conductance = float(np.sum(volts * amps) / np.sum(volts * volts))
+    error = float(np.max(np.abs(amps / (volts * conductance) - 1))) * 100
+    if error > SINK_FIT_LIMIT_PCT:
+        raise RunError(f"sink fit: a point lies {error:.3g}% off rail / {1 / conductance / 1e3:.4g} kohm, "
+                       f"so the sink is not a resistor")
+    return 1 / conductance, error
 
 
 def start_deck(header, netlist, stop):
@@ -149,9 +215,21 @@ def block_parameters(work, header, netlist):
     voc, rout = pump_line(pump["pump_v_light"], pump["pump_i_light_ua"] * 1e-6,
                           pump["pump_v_heavy"], pump["pump_i_heavy_ua"] * 1e-6)
 
-    trip = run_spice("comparator", make_deck(os.path.join(ROOT, "model", "trip.sp"), header, netlist,
-                                             {"i_osc": osc["i_vref_ua"] * 1e-6}),
-                     os.path.join(work, "trip"), ["trip", "delay_fall_ns", "delay_rise_ns"])
+    # Comparator at every divider level
+    trips = {}
+    for code in CODES:
+        trips[code] = run_spice(f"comparator at code {code:02b}",
+                                make_deck(os.path.join(ROOT, "model", "trip.sp"), header, netlist,
+                                          {"i_osc": osc["i_vref_ua"] * 1e-6, "code": code}),
+                                os.path.join(work, f"trip_{code:02b}"),
+                                ["trip", "delay_fall_ns", "delay_rise_ns", "r_div_mohm"])
+    trip = trips[0b00]
+
+    # Rail sink held on over the levels
+    sink = run_spice("sink", make_deck(os.path.join(ROOT, "model", "sink.sp"), header, netlist),
+                     os.path.join(work, "sink"), [f"sink_ua_{millivolts}" for millivolts in SINK_MILLIVOLTS])
+    r_sink, sink_error = sink_fit(sink_points(sink))
+
     driver = run_spice("driver", make_deck(os.path.join(ROOT, "benches", "drv.sp"), header, netlist),
                        os.path.join(work, "drv"), ["t_rise_ns", "t_fall_ns", "i_rail_static_on_ua"])
     rail = run_spice("rail", make_deck(os.path.join(ROOT, "model", "rail.sp"), header, netlist),
@@ -163,11 +241,11 @@ def block_parameters(work, header, netlist):
         "PERIOD_NS": osc["period_ns"],
         "PUMP_VOC": voc,
         "PUMP_ROUT": rout,
-        "TRIP": trip["trip"],
+        **level_parameters(trips, rail["r_rail_mohm"] * 1e6),
         "DELAY_FALL_NS": trip["delay_fall_ns"],
         "DELAY_RISE_NS": trip["delay_rise_ns"],
         "C_RAIL": rail["c_rail_pf"] * 1e-12,
-        "R_RAIL": rail["r_rail_mohm"] * 1e6,
+        "R_SINK": r_sink,
         "I_LOAD": LOAD_CURRENT + driver["i_rail_static_on_ua"] * 1e-6,
         "SINK_KNEE": SINK_KNEE,
         "RISE_NS": driver["t_rise_ns"],
@@ -175,12 +253,26 @@ def block_parameters(work, header, netlist):
         "RAIL_START": passive_rail(work, header, netlist, first_edge),
     }
     points = {name: pump[name] for name in ("pump_v_light", "pump_i_light_ua", "pump_v_heavy", "pump_i_heavy_ua")}
+    for code in CODES:
+        if code:
+            for name in ("delay_fall_ns", "delay_rise_ns"):
+                points[f"{name}_{code:02b}"] = trips[code][name]
+        points[f"r_div_mohm_{code:02b}"] = trips[code]["r_div_mohm"]
+    points["i_sink_3v5_ua"] = sink["sink_ua_3500"]
+    points["i_sink_5v0_ua"] = sink["sink_ua_5000"]
+    points["sink_fit_error_pct"] = sink_error
     return parameters, points
 
 
-def run_model(work, parameters, conditions, dump):
-    """Compile and run the model testbench, and return its record."""
+def run_model(work, parameters, conditions, dump, levels=()):
+    """Compile and run the model testbench, with the level code steps if any, and return its record."""
     os.makedirs(work, exist_ok=True)
+    options = [f"+dump={dump}"]
+    if levels:
+        path = os.path.join(work, "levels.txt")
+        with open(path, "w") as handle:
+            handle.writelines(f"{when * 1e9:.1f} {code}\n" for when, code in levels)
+        options.append(f"+levels={path}")
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_VERILOG)
     settings = []
     for name, value in {**parameters, **conditions}.items():
@@ -190,7 +282,7 @@ def run_model(work, parameters, conditions, dump):
                     os.path.join(ROOT, "model", "tb_model.sv"), os.path.join(ROOT, "model", "bb_model.sv"),
                     os.path.join(ROOT, "rtl", "bb_ctrl.sv"), os.path.join(kit, "primitives.v"),
                     os.path.join(kit, "sky130_fd_sc_hd.v")]
-    for line in (compile_line, ["vvp", "-n", program, f"+dump={dump}"]):
+    for line in (compile_line, ["vvp", "-n", program, *options]):
         result = subprocess.run(line, cwd=work, capture_output=True, text=True)
         if result.returncode != 0:
             raise RunError(f"{line[0]} failed:\n{result.stdout}{result.stderr}")
@@ -281,6 +373,16 @@ def switch_ons(record):
     return sorted(events)
 
 
+def level_steps(record):
+    """Level code at the start of the record, and its changes as (time, code before, code after)."""
+    if "sel" not in record:
+        raise RunError("record: no sel column")
+    late = record["time"] > 1e-9
+    time, sel = record["time"][late], record["sel"][late]
+    changes = np.nonzero(np.diff(sel) != 0)[0] + 1
+    return int(sel[0]), [(float(time[index]), int(sel[index - 1]), int(sel[index])) for index in changes]
+
+
 def record_figures(record):
     """Rail range after start-up, and the worst dip and recovery over every switch-on of any output."""
     time, rail = record["time"], record["rail"]
@@ -290,8 +392,10 @@ def record_figures(record):
     events = switch_ons(record)
     if not events:
         raise RunError("record: the switch never turns on")
+    _, steps = level_steps(record)
 
     # Judge each switch-on up to the next one of any output
+    # A switch-on that meets a level step or its settling is left out, because the rail moves for the step.
     dips, recoveries, outputs = [], [], set()
     for index, (on, output) in enumerate(events):
         end = on + RECORD_AFTER
@@ -300,6 +404,8 @@ def record_figures(record):
         before = (time >= on - 2e-6) & (time < on)
         after = (time >= on) & (time < end)
         if on - 2e-6 < time[0] or end > time[-1] or not np.any(before) or not np.any(after):
+            continue
+        if any(on - 2e-6 < when + RECORD_SETTLE and end > when for when, _, _ in steps):
             continue
         prior = float(np.mean(rail[before]))
         dips.append(prior - float(np.min(rail[after])))
@@ -319,34 +425,89 @@ def record_figures(record):
     }
 
 
+def level_means(record):
+    """Mean rail of every code, each time it holds, from RECORD_SETTLE after en or its step to the next step."""
+    time, rail = record["time"], record["rail"]
+    first, steps = level_steps(record)
+    starts = [RECORD_SETTLE] + [when + RECORD_SETTLE for when, _, _ in steps]
+    stops = [when for when, _, _ in steps] + [float(time[-1])]
+    codes = [first] + [after for _, _, after in steps]
+    area = dict.fromkeys(CODES, 0.0)
+    span = dict.fromkeys(CODES, 0.0)
+    for start, stop, code in zip(starts, stops, codes):
+        if stop > start:
+            area[code] += measure.average(time, rail, start, stop) * (stop - start)
+            span[code] += stop - start
+    missing = [f"{code:02b}" for code in CODES if span[code] == 0]
+    if missing:
+        raise RunError(f"record: code {', '.join(missing)} never holds past its settling")
+    return {f"record_mean_{measure.LEVEL_NAMES[code]}": area[code] / span[code] for code in CODES}
+
+
+def step_times(record):
+    """Time from each level step until the rail is within 5% of the new level and stays there to the next step."""
+    time = record["time"]
+    _, steps = level_steps(record)
+    stops = [when for when, _, _ in steps[1:]] + [float(time[-1])]
+    run = types.SimpleNamespace(time=time, rail=record["rail"])
+    figures = {}
+    for (when, before, after), stop in zip(steps, stops):
+        level = measure.LEVELS[after]
+        direction = "down" if level < measure.LEVELS[before] else "up"
+        settle = measure.settle_time(run, when, stop, level,
+                                     f"record step {before:02b} to {after:02b} at {when * 1e6:.1f} us")
+        name = f"record_{direction}_{measure.LEVEL_NAMES[after]}_us"
+        figures[name] = max(figures.get(name, 0.0), settle * 1e6)
+    return figures
+
+
 def print_parameters(parameters, points):
     print(f"period_ns = {parameters['PERIOD_NS']:.6g}")
     for name, value in points.items():
-        print(f"{name} = {value:.6g}")
+        if name.startswith("pump_"):
+            print(f"{name} = {value:.6g}")
     print(f"pump_voc = {parameters['PUMP_VOC']:.6g}")
     print(f"pump_rout_kohm = {parameters['PUMP_ROUT'] / 1e3:.6g}")
     print(f"rail_passive = {parameters['RAIL_START']:.6g}")
     print(f"trip = {parameters['TRIP']:.6g}")
+    for code in CODES[1:]:
+        print(f"trip_{code:02b} = {parameters[f'TRIP{code}']:.6g}")
     print(f"delay_fall_ns = {parameters['DELAY_FALL_NS']:.6g}")
     print(f"delay_rise_ns = {parameters['DELAY_RISE_NS']:.6g}")
     print(f"c_rail_pf = {parameters['C_RAIL'] / 1e-12:.6g}")
     print(f"r_rail_mohm = {parameters['R_RAIL'] / 1e6:.6g}")
+    for code in CODES[1:]:
+        print(f"r_rail_mohm_{code:02b} = {parameters[f'R_RAIL{code}'] / 1e6:.6g}")
+    print(f"r_sink_kohm = {parameters['R_SINK'] / 1e3:.6g}")
     print(f"i_load_ua = {parameters['I_LOAD'] / 1e-6:.6g}")
     print(f"t_rise_ns = {parameters['RISE_NS']:.6g}")
     print(f"t_fall_ns = {parameters['FALL_NS']:.6g}")
+    for name, value in points.items():
+        if not name.startswith("pump_"):
+            print(f"{name} = {value:.6g}")
 
 
 def main_record(work, header, netlist):
     try:
         parameters, points = block_parameters(work, header, netlist)
         dump = os.path.join(work, "model", "record.txt")
-        figures = record_figures(run_model(os.path.join(work, "model"), parameters, RECORD, dump))
+        record = run_model(os.path.join(work, "model"), parameters, RECORD, dump, RECORD_LEVELS)
+        figures = {**record_figures(record), **level_means(record)}
     except (RunError, measure.MeasureError, stress.StressError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print_parameters(parameters, points)
     print(f"model: record in {dump}")
     for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    # Print the step times last, so that a level the rail never reaches still leaves the figures above
+    try:
+        steps = step_times(record)
+    except (RunError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in steps.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,6 +1,7 @@
 * budboost start-up from zero into regulation, output 0 on
 .include ../spice/budboost.spice
 .include ../benches/supplies.sp
+.include ../benches/code00.sp
 .include ../benches/others_off.sp
 
 * Enable at 200 ns, output 0 commanded on with the supplies

@@ -609,7 +609,7 @@ def code_flops(vectors):
         vectors[f"v(xdut.xctrl.code_sync{bit})"] = held(rises, sync)
         applied = np.interp(falls - FLOP_DELAY / 2, time, vectors[f"v(xdut.xctrl.code_sync{bit})"])
         vectors[f"v(xdut.xctrl.code_applied{bit})"] = held(falls, applied)
-    vectors["v(xdut.xctrl.discharge)"] = np.zeros_like(time)
+    vectors["v(xdut.discharge)"] = np.zeros_like(time)
     return vectors
 
 
@@ -704,7 +704,7 @@ def test_modes_code_flop_flip_voids_the_run():
         measure.measure("modes", vectors)
 
 
-@pytest.mark.parametrize("name", ["v(sel1)", "v(xdut.xctrl.discharge)"])
+@pytest.mark.parametrize("name", ["v(sel1)", "v(xdut.discharge)"])
 def test_modes_missing_vector_fails(name):
     vectors = modes_vectors()
     del vectors[name]

@@ -4,15 +4,15 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import run as model_run  # noqa: E402
 
 STEP = 1e-9
 PERIOD = 50e-9
-NAMES = ("time rail load en sw clk below pump_clk pgood release_sync load1 load2 load3 load4 sw1 sw2 sw3 sw4"
-         .split())
+NAMES = ("time rail load en sw clk below pump_clk pgood release_sync load1 load2 load3 load4 sw1 sw2 sw3 sw4 sel "
+         "discharge".split())
 
 
 def record_file(path, columns):
@@ -40,7 +40,7 @@ def startup(t_rail=2e-6, stop=8e-6, skip=1.5e-6, low=4.95, high=5.05, enable=0.1
         "time": time, "rail": rail, "load": rail - 0.03, "en": (time >= enable).astype(float),
         "sw": np.ones_like(time), "clk": clock, "below": below, "pump_clk": zeros, "pgood": np.ones_like(time),
         "release_sync": (time >= release).astype(float), "load1": zeros, "load2": zeros, "load3": zeros,
-        "load4": zeros, "sw1": zeros, "sw2": zeros, "sw3": zeros, "sw4": zeros,
+        "load4": zeros, "sw1": zeros, "sw2": zeros, "sw3": zeros, "sw4": zeros, "sel": zeros, "discharge": zeros,
     }
 
 
@@ -203,7 +203,7 @@ def switching(dips, recover=2e-6, stagger=20e-6):
     its switch-on and returning linearly in `recover` s."""
     time = np.arange(0.0, 300e-6, 10e-9)
     rail = np.full_like(time, 5.0)
-    columns = {"time": time}
+    columns = {"time": time, "sel": np.zeros_like(time)}
     for output, dip in enumerate(dips):
         first = 20e-6 + output * stagger
         on = (((time - first) % 100e-6) < 50e-6) & (time >= first)
@@ -247,3 +247,191 @@ def test_record_without_switching_fails():
     columns["sw"] = np.zeros_like(columns["time"])
     with pytest.raises(model_run.RunError, match="never turns on"):
         model_run.record_figures(columns)
+
+
+def test_record_leaves_out_switch_ons_at_a_level_step():
+    columns = switching([0.3])
+    columns["sel"] = np.where(columns["time"] >= 115e-6, 3.0, 0.0)
+    figures = model_run.record_figures(columns)
+    # The switch-on at 120 us falls inside the 10 us after the step at 115 us
+    assert figures["record_switch_ons"] == 2
+
+
+# Divider levels
+
+def trip_runs(dividers=(2.0, 2.5, 3.0, 4.0), trips=(4.95, 4.455, 3.96, 3.465)):
+    return {code: {"trip": trip, "r_div_mohm": divider, "delay_fall_ns": 10.0, "delay_rise_ns": 10.0}
+            for code, trip, divider in zip(model_run.CODES, trips, dividers)}
+
+
+def test_each_code_takes_its_own_trip():
+    parameters = model_run.level_parameters(trip_runs(), 1e6)
+    assert parameters["TRIP"] == 4.95
+    assert parameters["TRIP1"] == 4.455
+    assert parameters["TRIP2"] == 3.96
+    assert parameters["TRIP3"] == 3.465
+
+
+def test_rail_resistance_swaps_the_divider():
+    parameters = model_run.level_parameters(trip_runs(), 1e6)
+    # 0.5 uS of the rail's 1 uS is not the divider, and code 11's divider adds 0.25 uS
+    assert parameters["R_RAIL"] == 1e6
+    assert parameters["R_RAIL1"] == pytest.approx(1 / 0.9e-6)
+    assert parameters["R_RAIL2"] == pytest.approx(1 / (0.5e-6 + 1 / 3e6))
+    assert parameters["R_RAIL3"] == pytest.approx(1 / 0.75e-6)
+
+
+def test_missing_trip_for_a_code_fails():
+    runs = trip_runs()
+    del runs[0b10]
+    with pytest.raises(model_run.RunError, match="no trip run for code 10"):
+        model_run.level_parameters(runs, 1e6)
+
+
+def test_trip_without_divider_resistance_fails():
+    runs = trip_runs()
+    del runs[0b11]["r_div_mohm"]
+    with pytest.raises(model_run.RunError, match="code 11: r_div_mohm"):
+        model_run.level_parameters(runs, 1e6)
+
+
+def test_divider_just_above_the_whole_rail_leaves_no_rest():
+    parameters = model_run.level_parameters(trip_runs(dividers=(0.99, 2.5, 3.0, 4.0)), 1e6)
+    assert parameters["R_RAIL"] == 1e6
+    assert parameters["R_RAIL1"] == pytest.approx(2.5e6)
+    assert parameters["R_RAIL3"] == pytest.approx(4.0e6)
+
+
+def test_divider_above_the_whole_rail_fails():
+    with pytest.raises(model_run.RunError, match="draws more than the whole rail"):
+        model_run.level_parameters(trip_runs(dividers=(0.9, 2.5, 3.0, 4.0)), 1e6)
+
+
+# Rail sink
+
+def test_sink_fit_of_a_resistor():
+    points = {volts: volts / 12e3 for volts in (3.5, 4.0, 4.5, 5.0)}
+    resistance, error = model_run.sink_fit(points)
+    assert resistance == pytest.approx(12e3)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sink_fit_of_the_printed_points():
+    # Points that model/sink.sp printed at tt
+    with open(os.path.join(CASES, "model", "sink_tt.log")) as handle:
+        points = model_run.sink_points(model_run.read_figures(handle.read()))
+    assert points[3.5] == pytest.approx(287.942e-6)
+    assert points[5.0] == pytest.approx(411.175e-6)
+    resistance, error = model_run.sink_fit(points)
+    assert resistance == pytest.approx(12.158e3, abs=1)
+    assert error < 0.03
+
+
+def test_sink_with_a_knee_fails():
+    points = {volts: (volts - 1.0) / 10e3 for volts in (3.5, 4.0, 4.5, 5.0)}
+    with pytest.raises(model_run.RunError, match="not a resistor"):
+        model_run.sink_fit(points)
+
+
+def test_sink_without_current_fails():
+    with pytest.raises(model_run.RunError, match="does not draw current"):
+        model_run.sink_fit({3.5: 0.0, 5.0: 400e-6})
+
+
+def test_sink_log_without_a_point_fails():
+    with pytest.raises(KeyError):
+        model_run.sink_points({"sink_ua_3500": 288.0})
+
+
+# Level sequence
+
+def levels(steps, stop=200e-6, fall=2e-6):
+    """Rail that moves linearly in `fall` s from one level to the next at each (time, code) step."""
+    time = np.arange(0.0, stop, 10e-9)
+    sel = np.zeros_like(time)
+    rail = np.full_like(time, model_run.measure.LEVELS[steps[0][1]])
+    for (when, code), (_, before) in zip(steps[1:], steps):
+        sel[time >= when] = code
+        start, end = model_run.measure.LEVELS[before], model_run.measure.LEVELS[code]
+        after = time >= when
+        rail[after] = start + (end - start) * np.clip((time[after] - when) / fall, 0.0, 1.0)
+    return {"time": time, "rail": rail, "sel": sel}
+
+
+SEQUENCE = ((0.0, 0b00), (40e-6, 0b11), (80e-6, 0b00), (110e-6, 0b01), (150e-6, 0b10))
+
+
+def test_level_steps_of_a_sequence():
+    first, steps = model_run.level_steps(levels(SEQUENCE))
+    assert first == 0b00
+    assert [(before, after) for _, before, after in steps] == [(0, 3), (3, 0), (0, 1), (1, 2)]
+    assert [when for when, _, _ in steps] == pytest.approx([40e-6, 80e-6, 110e-6, 150e-6])
+
+
+def test_level_means_skip_the_settling():
+    # The ramps last 2 us, inside the 10 us that each mean leaves out
+    figures = model_run.level_means(levels(SEQUENCE))
+    assert figures == pytest.approx({"record_mean_5v0": 5.0, "record_mean_4v5": 4.5, "record_mean_4v0": 4.0,
+                                     "record_mean_3v5": 3.5}, abs=1e-6)
+
+
+def test_level_mean_weights_both_spans_of_a_code():
+    columns = levels(SEQUENCE)
+    columns["rail"] = np.where((columns["time"] >= 90e-6) & (columns["time"] < 110e-6), 5.3, columns["rail"])
+    # Code 00 holds 30 us at 5.0 V from 10 us and 20 us at 5.3 V from 90 us
+    figures = model_run.level_means(columns)
+    assert figures["record_mean_5v0"] == pytest.approx((30 * 5.0 + 20 * 5.3) / 50, abs=1e-4)
+
+
+def test_step_times_of_linear_ramps():
+    figures = model_run.step_times(levels(SEQUENCE))
+    # 5.0 to 3.5 V in 2 us enters 3.675 V at 1.767 us; 3.5 to 5.0 V enters 4.75 V at 1.667 us
+    assert figures["record_down_3v5_us"] == pytest.approx(2 * 1.325 / 1.5, abs=0.02)
+    assert figures["record_up_5v0_us"] == pytest.approx(2 * 1.25 / 1.5, abs=0.02)
+    assert figures["record_down_4v5_us"] == pytest.approx(2 * 0.275 / 0.5, abs=0.02)
+    assert figures["record_down_4v0_us"] == pytest.approx(2 * 0.3 / 0.5, abs=0.02)
+
+
+def test_level_the_rail_never_reaches_fails():
+    columns = levels(SEQUENCE)
+    columns["rail"] = np.full_like(columns["time"], 5.0)
+    with pytest.raises(model_run.measure.MeasureError, match="step 00 to 11"):
+        model_run.step_times(columns)
+
+
+def test_record_without_a_code_fails():
+    with pytest.raises(model_run.RunError, match="code 10 never holds"):
+        model_run.level_means(levels(SEQUENCE[:4]))
+
+
+# Model around the controller
+
+def test_model_takes_each_trip_and_sinks_down_steps(tmp_path):
+    parameters = {"TRIP": 4.95, "TRIP1": 4.455, "TRIP2": 3.96, "TRIP3": 3.465, "R_RAIL": 100e3, "R_RAIL1": 100e3,
+                  "R_RAIL2": 100e3, "R_RAIL3": 100e3, "R_SINK": 10e3, "C_RAIL": 470e-12}
+    conditions = {"RAIL_START": 0.0, "LOAD_START": 0.0, "EN_NS": 50.1, "SW_OUTPUTS": 0, "STOP_NS": 40e3,
+                  "DUMP_NS": 10.0}
+    steps = ((0.0, 0b00), (10.005e-6, 0b11), (20.005e-6, 0b01), (30.005e-6, 0b10))
+    record = model_run.run_model(str(tmp_path), parameters, conditions, str(tmp_path / "record.txt"), steps)
+    time, rail = record["time"], record["rail"]
+
+    # The rail falls to each new trip and stays in a band above it
+    for (start, code), stop in zip(((5e-6, 0b00),) + steps[1:], (10e-6, 20e-6, 30e-6, 40e-6)):
+        trip = parameters["TRIP" + (str(code) if code else "")]
+        window = (time > start + 4e-6) & (time < stop)
+        assert np.min(rail[window]) == pytest.approx(trip, abs=0.02)
+        assert np.max(rail[window]) < trip + 0.2
+
+    # The sink and the divider carry the down-step after the two synchronising flops
+    down = steps[1][0]
+    start = np.interp(down, time, rail)
+    reach = time[np.argmax((time > down) & (rail < parameters["TRIP3"]))]
+    expected = 470e-12 / (1 / 10e3 + 1 / 100e3) * np.log(start / parameters["TRIP3"])
+    assert reach - down == pytest.approx(expected, abs=0.2e-6)
+    assert np.any(record["discharge"][(time > down) & (time < reach)] > 0.5)
+
+
+def test_model_with_steps_out_of_order_fails(tmp_path):
+    conditions = {"SW_OUTPUTS": 0, "STOP_NS": 2e3, "DUMP_NS": 10.0}
+    with pytest.raises(model_run.RunError, match="out of order"):
+        model_run.run_model(str(tmp_path), {}, conditions, str(tmp_path / "record.txt"), ((1e-6, 0b00), (0.5e-6, 0b11)))
