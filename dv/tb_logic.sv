@@ -25,6 +25,9 @@ package tb_levels;
     endcase
   endfunction
 
+  // Samples of the settle window after a code change, counting the one that sets discharge
+  localparam int SETTLE_PERIODS = 32;
+
 endpackage
 
 
@@ -76,6 +79,7 @@ module ctrl_checker
   logic [1:0] expected_code_sync = 2'b00;
   logic [1:0] expected_code_applied = 2'b00;
   logic expected_discharge = 1'b0;
+  int expected_settle = 0;
 
   logic started = 1'b0;
   logic pump_last = 1'b0;
@@ -112,6 +116,7 @@ module ctrl_checker
     expected_code_sync = 2'b00;
     expected_code_applied = 2'b00;
     expected_discharge = 1'b0;
+    expected_settle = 0;
   end
 
   // Check the clears of the code outputs
@@ -159,8 +164,19 @@ module ctrl_checker
       expected_sample = below;
       if (expected_sync && below === 1'b0) expected_pgood = 1'b1;
       if (expected_sync && below === 1'b1) high_samples++;
-      if (expected_code_sync !== expected_code_applied) expected_discharge = 1'b1;
-      else if (below === 1'b1) expected_discharge = 1'b0;
+
+      // Run the sink through the settle window
+      // Inside the window each sample sets discharge to the inverse of below, so a sample that finds the rail
+      // above the trip again restarts the sink. After it only a sample with below high clears discharge.
+      if (expected_code_sync !== expected_code_applied) begin
+        expected_settle = SETTLE_PERIODS - 1;
+        expected_discharge = 1'b1;
+      end else if (expected_settle != 0) begin
+        expected_settle--;
+        expected_discharge = (below === 1'b0);
+      end else if (below === 1'b1) begin
+        expected_discharge = 1'b0;
+      end
       expected_code_applied = expected_code_sync;
     end
 
@@ -558,14 +574,22 @@ module tb_logic;
     #60;
   endtask
 
-  // Move the direct code with below high and wait for the discharge to end
+  // Hold below high until the settle window has run out
+  // Inside the window any sample with below low sets discharge again, so a case that drives below low must
+  // start after the window.
+  task automatic settle_code();
+    direct_below = 1'b1;
+    repeat (SETTLE_PERIODS + 3) @(negedge direct_clk);
+    #5;
+  endtask
+
+  // Move the direct code with below high and wait for the settle window to end
   task automatic move_code(input logic [1:0] code);
     if (direct_code() !== code) begin
       direct_below = 1'b1;
       @(negedge direct_clk);
       #5 {direct_sel1, direct_sel0} = code;
-      repeat (4) @(negedge direct_clk);
-      #5;
+      settle_code();
     end
   endtask
 
@@ -688,6 +712,25 @@ module tb_logic;
     end
     check(direct_discharge === 1'b0, $sformatf("%s: discharge low after the pulse", pulse));
     #4;
+  endtask
+
+  // Drive the direct code and below fall by fall and check discharge after each fall
+  // Character n of each string belongs to the n-th clock fall of the run. A digit in codes is driven onto the
+  // select inputs 5 ns into the high phase before that fall, so a change sets discharge two falls later, at the
+  // fall after the tap moves. levels gives below at each fall and expected the discharge just after it.
+  task automatic window_run(input string what, input string codes, input string levels, input string expected);
+    check(codes.len() == levels.len() && levels.len() == expected.len(),
+          $sformatf("%s: pattern lengths %0d, %0d and %0d differ", what, codes.len(), levels.len(), expected.len()));
+    for (int fall = 0; fall < levels.len(); fall++) begin
+      @(posedge direct_clk);
+      #5;
+      if (codes[fall] != ".") {direct_sel1, direct_sel0} = 2'(codes[fall] - "0");
+      direct_below = (levels[fall] == "1");
+      @(negedge direct_clk);
+      #1 check(direct_discharge === (expected[fall] == "1"),
+               $sformatf("%s: discharge %b at fall %0d with below %b, expected %s", what, direct_discharge, fall,
+                         direct_below, expected.substr(fall, fall)));
+    end
   endtask
 
   initial begin
@@ -1263,6 +1306,110 @@ module tb_logic;
                     direct_checker.discharge_rises - discharges, when));
     count++;
     end_case($sformatf("%0d pulses of 60 and 90 ns", count));
+
+    // Check the settle window
+    // The window covers the 31 falls after the one that sets discharge, falls 3 to 33 of a run that changes
+    // the code at fall 0. Each run starts on a settled code with discharge low. The falls of the patterns are
+    // numbered as below.
+    //          0         1         2         3         4         5
+    //          012345678901234567890123456789012345678901234567890123
+    begin_case("settle_window");
+    count = 0;
+    discharges = direct_checker.discharge_rises;
+    settle_code();
+
+    // Restart the sink in a down-step
+    window_run("00 to 11, below high twice",
+               "3........................................",
+               "11000001100000011111001111111111111100111",
+               "00111110011111100000110000000000000000000");
+    check(direct_checker.discharge_rises == discharges + 3,
+          $sformatf("00 to 11: %0d discharge pulses, expected 3", direct_checker.discharge_rises - discharges));
+    count++;
+
+    // End the window with the rail above the trip
+    move_code(2'b00);
+    window_run("00 to 11, below low past the window",
+               "3............................................",
+               "110000000000000000000000000000000000000001000",
+               "001111111111111111111111111111111111111110000");
+    count++;
+
+    // End the window on a high sample
+    move_code(2'b00);
+    window_run("00 to 10, below high at the last window fall",
+               "2......................................",
+               "110000000000000000000000000000000100001",
+               "001111111111111111111111111111111000000");
+    count++;
+
+    // Restart the sink at the last window fall
+    move_code(2'b00);
+    window_run("00 to 01, below low again at the last window fall",
+               "1......................................",
+               "110000000000000000000000000000001000010",
+               "001111111111111111111111111111110111100");
+    count++;
+
+    // Change the code inside the window
+    // The second change sets discharge at fall 17 and starts a window of falls 18 to 48.
+    move_code(2'b00);
+    window_run("00 to 10 to 11",
+               "2..............3......................................",
+               "110000000000000000000111111111111111111100111111000100",
+               "001111111111111111111000000000000000000011000000111000");
+    count++;
+
+    // Return to the old code inside the window
+    // The return sets discharge at fall 10 and starts a window of falls 11 to 41.
+    move_code(2'b00);
+    window_run("00 to 11 and back",
+               "3.......0....................................",
+               "110000000011111111111111111111111111110111001",
+               "001111111110000000000000000000000000001000000");
+    count++;
+
+    // Drop en inside the window and release on 00
+    // en low clears code_applied to 00, so the release on 00 starts no window, and below low must not set
+    // discharge.
+    move_code(2'b00);
+    window_run("00 to 11 before en falls",
+               "3..........",
+               "11000000000",
+               "00111111111");
+    #4 direct_en = 1'b0;
+    #1 check(direct_discharge === 1'b0 && direct.settle_count === 5'd0 && direct.code_applied === 2'b00,
+             $sformatf("discharge %b, settle_count %0d and code_applied %b 1 ns after en falls in the window",
+                       direct_discharge, direct.settle_count, direct.code_applied));
+    #20 {direct_sel1, direct_sel0} = 2'b00;
+    repeat (3) @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    window_run("release on 00 after en fell in the window",
+               "............",
+               "000000000000",
+               "000000000000");
+    count++;
+
+    // Drop en inside the window and release on the new code
+    // The release sets discharge at its second fall and starts a whole window of falls 2 to 32.
+    settle_code();
+    window_run("00 to 11 before en falls again",
+               "3..........",
+               "11000000000",
+               "00111111111");
+    #4 direct_en = 1'b0;
+    #1 check(direct_discharge === 1'b0 && direct.settle_count === 5'd0,
+             $sformatf("discharge %b and settle_count %0d 1 ns after en falls in the window", direct_discharge,
+                       direct.settle_count));
+    repeat (3) @(negedge direct_clk);
+    #5 direct_en = 1'b1;
+    window_run("release on 11 after en fell in the window",
+               ".....................................",
+               "0000000000000000000000000000000100001",
+               "0111111111111111111111111111111011110");
+    count++;
+    settle_code();
+    end_case($sformatf("%0d runs, %0d discharge pulses", count, direct_checker.discharge_rises - discharges));
 
     // Drive the code, below and en at random
     // Every change lands 2 to 18 ns after a clock edge, so the reference and the flops see the same value.
