@@ -205,3 +205,8 @@ Sink stopped far above a new level
 ----------------------------------
 
 The first ``modes`` runs stepped the code from 00 to 01 and saw ``discharge`` clear one or two clock periods after it was set, with the rail still at 4.72 V (ff_hot) and 4.77 V (ss_cold) against the 4.455 V trip. The rail then fell only by its 100 uA of load, and the 4.5 V window held no whole skip period. A new code changes the divider's ratio, but the tap follows only with the compensated divider's time constant (about 0.5 us), because the level segment's speed-up capacitor must be charged through the ladder. Until then the tap reads the rail below the new trip too early, so the first sample that clears the sink comes too soon. A faster divider would need smaller tap capacitors, which the inner nodes' charge then moves by more than 5%. The controller now holds a settle window of 32 samples after a change, in which the sink runs on every sample that finds the rail above the trip and stops on one that finds it below. The rail then follows the tap down, and never goes under the trip by more than one sample of sink current. After the window the sink runs until the first sample that finds the rail below the trip, as before.
+
+Whole-circuit runs three times longer with the level code
+----------------------------------------------------------
+
+With the level code and the settle window the controller grew from 9 kit cells with 5 flops to 43 cells with 16 flops, and now holds about half of the transistors of a whole-circuit run. A 0.6 us start of ``startup`` at tt, run on its own deck outside signoff with the same steps, took 220 s against 89 s for the same netlist with the 9-cell controller, with the same 22,000 iterations. The device load took 111 s against 54 s and the sparse factorisation 39 s against 13 s. KLU in place of the default sparse solver (``klu`` in the sign-off options) brought the factorisation to 16 s and the run to 162 s. On the same machine, which lost 30 to 45% of its time to other guests while these runs were made, ``modes``, ``startup`` and ``regulate`` then took more than the 25 minutes that a whole-circuit bench had, so the configuration's ``patience`` is now 5. The divider slip of the planted faults is now caught by ``divider_ratio`` in the short ``div`` bench instead of a ``startup`` run.

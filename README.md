@@ -44,8 +44,8 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 5fdf
 | Model mean rail less the transistors' | model | 0.3 (ss_cold) | 2.3 | 2.3 (tt) | at most 60 | mV |
 | Logic bench failures, unknown outputs after reset | logic | | 0, 0 | | 0 | |
 | Routing and antenna violations of the controller | flow | | 0 | | 0 | |
-| Setup and hold slack, slow corner, 5% derate | flow | | 3.90, 0.66 | | at least 0 | ns |
-| Setup and hold slack, fast corner, 5% derate | flow | | 5.26, 0.20 | | at least 0 | ns |
+| Setup and hold slack, slow corner, 5% derate | flow | | 3.87, 0.67 | | at least 0 | ns |
+| Setup and hold slack, fast corner, 5% derate | flow | | 5.24, 0.20 | | at least 0 | ns |
 | Pump output with 25 uA of load, clocked without a break (drawn core, extracted) | pump | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
 
 These rows are the project's own, beyond the specification.

@@ -46,7 +46,7 @@ The level code sets the rail as the table below shows. Code 00 is the rail of th
 
 The comparator always watches the same tap against the 1.2 V reference. Below the divider's lower leg sit three further segments, and three nfet_01v8 switches with their source on vss short the lowest ones, so that a higher level has a shorter lower leg. The controller takes `sel1` and `sel0` through two flops each on the rising clock edge and drives one switch from the decoded code, so a code change reaches the divider two to three clock periods after it is applied. You can change the code at any time while `en` is high. The code is cleared to 00 while `en` is low, and the applied code follows two rising clock edges after enable.
 
-When the code steps down, the rail is above the new trip and the pump stays off. The controller sets `discharge` at the first falling clock edge after the new code reaches the divider, and `bb_dis` then sinks 260 to 460 uA from the rail through a res_high_po resistor and an nfet_g5v0d10v5 switch. `discharge` is cleared at the first falling-edge sample that finds the rail below the new trip, and regulation goes on from there. When the code steps up, `discharge` is set for one clock period only, because the rail is already below the new trip, and the pump runs every cycle until the rail reaches it. The sink never runs while `en` is low.
+When the code steps down, the rail is above the new trip and the pump stays off. The controller sets `discharge` at the first falling clock edge after the new code reaches the divider, and `bb_dis` then sinks 260 to 460 uA from the rail through a res_high_po resistor and an nfet_g5v0d10v5 switch. The divider tap follows a new code with a time constant of about 0.5 us, so for 32 clock periods after a change the sink runs on every falling-edge sample that finds the rail above the trip and stops on one that finds it below. After those 32 periods it runs until the first sample that finds the rail below the new trip, and regulation goes on from there. When the code steps up, the rail is below the new trip at every sample, so `discharge` is set for one clock period only and the pump runs every cycle until the rail reaches the new level. The sink never runs while `en` is low.
 
 When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, a dip of about 160 mV. All five switching on at once take about 500 pC, and the rail dips by 0.6 to 0.75 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.6 to 1.1 us. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low.
 
@@ -158,8 +158,7 @@ The drawn pump core, 253 by 297 um, from `layout/bb_pump.py` (`make doc/bb_pump_
 
 These stand in `signoff/pending`. None of them is a row of the specification, and every row of the project's own is met.
 
-- The programmable rail is not built: four rail levels from 3.5 to 5.0 V set by `sel1` and `sel0`, the switched divider ladder, the rail sink for down-steps, the controller's code logic and the `modes` bench.
-- bb_cmp, bb_div and bb_drv are not drawn. They are simulated from their schematics with estimated wire loads.
+- bb_cmp, bb_div, bb_drv and bb_dis are not drawn. They are simulated from their schematics with estimated wire loads.
 
 ## Using budboost
 
