@@ -113,7 +113,7 @@ build/plots/outputs_tt.stamp: benches/outputs.sp $(PLOT_INPUTS) | layout
 	signoff sim $(CONFIG) outputs --corner tt --out build/plots/outputs_tt
 	touch $@
 
-build/plots/modes_tt.stamp: benches/modes.sp benches/threshold_on.sp $(PLOT_INPUTS) | layout
+build/plots/modes_tt.stamp: benches/modes.sp $(PLOT_INPUTS) | layout
 	rm -rf build/plots/modes_tt
 	signoff sim $(CONFIG) modes --corner tt --out build/plots/modes_tt
 	touch $@

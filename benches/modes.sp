@@ -4,10 +4,10 @@
 
 * Code times
 * Code 00 until t_down, then 11, 00 again from t_up, 01 from t_4v5 and 10 from t_4v0
-.param t_down=0.8u t_up=4.5u t_4v5=7.2u t_4v0=8.7u t_stop=10.2u
+.param t_down=2.2u t_up=5.9u t_4v5=8.6u t_4v0=10.1u t_stop=11.6u
 
-* Enable rises with the supplies
-ven en_s 0 pwl(0 0 100n {vdd})
+* Enable low while the supplies ramp, as the datasheet asks, so that every controller flop starts cleared
+ven en_s 0 pwl(0 0 110n 0 111n {vdd})
 ren en_s en 1k
 
 * Level code through the bench's 1 kohm
@@ -17,7 +17,7 @@ vsel0 sel0_s 0 pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0 {t_
 + {t_4v0} {vdd} {t_4v0+1n} 0)
 rsel0 sel0_s sel0 1k
 
-* Every output on with its load from the start
+* Every output on from the start, so every load charges at once when enable rises
 vsw0 sw0_s 0 pwl(0 0 100n {vdd})
 rsw0 sw0_s sw0 1k
 vsw1 sw1_s 0 pwl(0 0 100n {vdd})
@@ -28,12 +28,12 @@ vsw3 sw3_s 0 pwl(0 0 100n {vdd})
 rsw3 sw3_s sw3 1k
 vsw4 sw4_s 0 pwl(0 0 100n {vdd})
 rsw4 sw4_s sw4 1k
-iload0 load0 0 20u
-iload1 load1 0 20u
-iload2 load2 0 20u
-iload3 load3 0 20u
-iload4 load4 0 20u
-.include threshold_on.sp
+iload0 load0 0 pwl(0 0 110n 0 111n 20u)
+iload1 load1 0 pwl(0 0 110n 0 111n 20u)
+iload2 load2 0 pwl(0 0 110n 0 111n 20u)
+iload3 load3 0 pwl(0 0 110n 0 111n 20u)
+iload4 load4 0 pwl(0 0 110n 0 111n 20u)
+.include threshold.sp
 
 .tran 0.5n {t_stop} 0 0.5n uic
 

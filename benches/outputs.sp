@@ -6,8 +6,8 @@
 * Command times
 .param t_others=0.3u t_first=2u t_off=3.2u t_on=3.7u
 
-* Enable rises with the supplies
-ven en_s 0 pwl(0 0 100n {vdd})
+* Enable low while the supplies ramp, as the datasheet asks, so that every controller flop starts cleared
+ven en_s 0 pwl(0 0 110n 0 111n {vdd})
 ren en_s en 1k
 
 * Output 0 on alone while the others are on, then off and on with them
@@ -29,9 +29,6 @@ vsw4 sw4_s 0 pwl(0 0 {t_others} 0 {t_others+1n} {vdd} {t_off} {vdd} {t_off+1n} 0
 rsw4 sw4_s sw4 1k
 iload4 load4 0 pwl(0 0 {t_others} 0 {t_others+1n} 20u {t_off} 20u {t_off+1n} 0 {t_on} 0 {t_on+1n} 20u)
 .include threshold.sp
-
-* Start output 0 off, like the others
-.ic v(xdut.xdrv0.shift_b)=4.945 v(xdut.xdrv0.pu_gate)=4.945
 
 .tran 0.5n 6.5u 0 0.5n uic
 

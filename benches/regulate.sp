@@ -4,14 +4,14 @@
 .include code00.sp
 .include others_off.sp
 
-* Enable and output 0 rise with the supplies, load charged
-ven en_s 0 pwl(0 0 100n {vdd})
+* Enable low while the supplies ramp, as the datasheet asks, so that every controller flop starts cleared
+* Output 0's command rises with the supplies, and its load charges once enable rises.
+ven en_s 0 pwl(0 0 110n 0 111n {vdd})
 ren en_s en 1k
 vsw0 sw0_s 0 pwl(0 0 100n {vdd})
 rsw0 sw0_s sw0 1k
-iload0 load0 0 20u
+iload0 load0 0 pwl(0 0 110n 0 111n 20u)
 .include threshold.sp
-.ic v(load0)=4.945
 
 .tran 0.5n 6u 0 0.5n uic
 

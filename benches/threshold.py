@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/threshold.sp and threshold_on.sp, the initial state of the rail at the comparator threshold."""
+"""Write benches/threshold.sp, the initial state of the rail at the comparator threshold."""
 
 import os
 
@@ -14,7 +14,6 @@ TAP_UNIT = 8
 # code at which no switch shorts it
 SEGMENTS = (("lower", 1.2166, 1), ("seg1", 1.6530, 2), ("seg2", 2.3754, 3))
 
-OFF_OUTPUTS = (1, 2, 3, 4)
 OUTPUTS = 5
 
 
@@ -64,22 +63,16 @@ def write(name, lines):
 
 
 def main():
-    # Output 0 alone switching, the others held off
+    # Every driver off, because en is low while the supplies ramp and every output is off until it rises
     lines = rail_lines("budboost rail at the comparator threshold")
     lines += [
         "",
-        "* Set the drivers of outputs 1 to 4 off, with their pull-up gates at the rail",
+        "* Set every driver off, with its pull-up gate at the rail",
         "* From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.",
     ]
-    for output in OFF_OUTPUTS:
+    for output in range(OUTPUTS):
         lines.append(f".ic v(xdut.xdrv{output}.shift_b)={rail_start(0)} v(xdut.xdrv{output}.pu_gate)={rail_start(0)}")
     write("threshold.sp", lines)
-
-    # Every output on, its load charged to the rail
-    lines = rail_lines("budboost rail at the comparator threshold, every output on")
-    lines += ["", "* Set every load at the rail"]
-    lines.append(".ic " + " ".join(f"v(load{output})={rail_start(0)}" for output in range(OUTPUTS)))
-    write("threshold_on.sp", lines)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,9 @@
 * Set the pump nodes near their stopped state, before phase B rises with the supplies
 .ic v(xdut.xpump.n1)={vddh-0.35} v(xdut.xpump.n2)={vddh-0.85} v(xdut.xpump.n3)={vddh+0.6}
 
-* Set the drivers of outputs 1 to 4 off, with their pull-up gates at the rail
+* Set every driver off, with its pull-up gate at the rail
 * From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.
+.ic v(xdut.xdrv0.shift_b)=4.945 v(xdut.xdrv0.pu_gate)=4.945
 .ic v(xdut.xdrv1.shift_b)=4.945 v(xdut.xdrv1.pu_gate)=4.945
 .ic v(xdut.xdrv2.shift_b)=4.945 v(xdut.xdrv2.pu_gate)=4.945
 .ic v(xdut.xdrv3.shift_b)=4.945 v(xdut.xdrv3.pu_gate)=4.945

@@ -210,3 +210,8 @@ Whole-circuit runs three times longer with the level code
 ----------------------------------------------------------
 
 With the level code and the settle window the controller grew from 9 kit cells with 5 flops to 43 cells with 16 flops, and now holds about half of the transistors of a whole-circuit run. A 0.6 us start of ``startup`` at tt, run on its own deck outside signoff with the same steps, took 220 s against 89 s for the same netlist with the 9-cell controller, with the same 22,000 iterations. The device load took 111 s against 54 s and the sparse factorisation 39 s against 13 s. KLU in place of the default sparse solver (``klu`` in the sign-off options) brought the factorisation to 16 s and the run to 162 s. On the same machine, which lost 30 to 45% of its time to other guests while these runs were made, ``modes``, ``startup`` and ``regulate`` then took more than the 25 minutes that a whole-circuit bench had, so the configuration's ``patience`` is now 5. The divider slip of the planted faults is now caught by ``divider_ratio`` in the short ``div`` bench instead of a ``startup`` run.
+
+Rail sink running in regulation after power-up
+----------------------------------------------
+
+A ``regulate`` run at ff_hot with the settle-window controller gave a ripple of 162 mV and 1.59 mW, against 96.8 mV before the level code. Its waveforms showed ``discharge`` high for 27% of the run, in 13 pulses of two clock periods up to 2.0 us, at code 00 with no code change. The threshold benches raised ``en`` with the supplies, so ``RESET_B`` of the controller's flops never went low, and the flops powered up in whatever state the ramp left: ``code_applied`` came up at 11 while ``code_sync`` took 00 at the first rising edge, which the controller read as a code change, so the sink ran through a settle window of 32 samples. Before the level code this went unseen, because the release flops powering up high looked like a release. The datasheet asks for ``en`` low until both supplies are up, and the benches now follow it: ``en`` rises 10 ns after the supplies in ``regulate``, ``switchon``, ``outputs`` and ``modes``, every driver is preset off while ``en`` is low, and each load charges when ``en`` rises. ``modes`` holds code 00 for 2.2 us instead of 0.8 us, so that the five loads charging at once leave whole skip periods in its first window. ``tools/measure.py`` now voids a run of ``regulate``, ``switchon`` or ``outputs`` in which ``discharge`` rises after the release.

@@ -135,8 +135,8 @@ Five outputs and the review's repairs
    * - R21
      - A bench that starts at the threshold could start with junctions forward-biased and a wrong first burst, because nodes that no ``.ic`` sets start at 0 V under ``uic``.
      - major
-     - ``junction_forward`` is judged once every supply is within 5% of its final value. The switched ladder of R20 has no node above VDD. ``benches/threshold.py`` presets the ladder for the bench's code, switched nodes included, the pump and the drivers of outputs 1 to 4 in their off state, because with their pull-up gates at 0 V they charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst. ``switchon`` and ``outputs`` also preset output 0 off.
-     - ``junction_forward`` in ``regulate``, ``switchon``, ``outputs`` and ``modes``; ``model_error``.
+     - ``junction_forward`` is judged once every supply is within 5% of its final value. The switched ladder of R20 has no node above VDD. ``benches/threshold.py`` presets the ladder for the bench's code, switched nodes included, the pump and every driver in its off state, because with their pull-up gates at 0 V the drivers charged the off loads from the reservoir while the supplies ramped, and the rail sagged 60 mV before the first burst. ``en`` stays low until 10 ns after the supplies are up, as the datasheet asks, because with ``en`` rising with the supplies the controller's flops powered up uncleared and the settle-window controller ran the rail sink at code 00; ``tools/measure.py`` voids a run at one code in which ``discharge`` rises.
+     - ``junction_forward`` in ``regulate``, ``switchon``, ``outputs`` and ``modes``; ``model_error``; ``tests/test_measure.py`` (``discharge`` at one code).
    * - R22
      - The planned five-output and mode benches as separate decks, and a second transistor run in the model bench, would bring CI near its 30 minutes.
      - major

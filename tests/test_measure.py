@@ -60,7 +60,8 @@ def controller(vectors, release=RELEASE):
     gate = held(rises - FLOP_DELAY, np.where(enabled, 1.0, 0.0))
     clock = np.interp(time - FLOP_DELAY / 2, time, vectors["v(xdut.clk)"])
     vectors.update({"v(xdut.xctrl.release_meta)": meta, "v(xdut.xctrl.release_sync)": sync,
-                    "v(xdut.xctrl.below_sample)": sample, "v(pgood)": pgood, "v(xdut.pump_clk)": clock * gate})
+                    "v(xdut.xctrl.below_sample)": sample, "v(pgood)": pgood, "v(xdut.pump_clk)": clock * gate,
+                    "v(xdut.discharge)": np.zeros_like(time)})
     return vectors
 
 
@@ -302,6 +303,30 @@ def changed(vectors, name, start, stop, value):
 def test_controller_fault_voids_the_run(name, start, stop, value, message):
     vectors = changed(regulate_vectors(0.3e-6), name, start, stop, value)
     with pytest.raises(measure.MeasureError, match=message):
+        measure.measure("regulate", vectors)
+
+
+@pytest.mark.parametrize("bench, vectors", [
+    ("regulate", lambda: regulate_vectors(0.3e-6)),
+    ("switchon", lambda: switchon_vectors(0.086, 0.1e-6)[0]),
+    ("outputs", lambda: outputs_vectors()),
+])
+def test_discharge_at_one_code_voids_the_run(bench, vectors):
+    vectors = changed(vectors(), "v(xdut.discharge)", 2.0e-6, 2.1e-6, LOGIC)
+    with pytest.raises(measure.MeasureError, match=r"discharge rose at 2\.000 us with the code held"):
+        measure.measure(bench, vectors)
+
+
+def test_discharge_before_the_release_passes():
+    plain = measure.measure("regulate", regulate_vectors(0.3e-6))
+    vectors = changed(regulate_vectors(0.3e-6), "v(xdut.discharge)", 0.05e-6, 0.1e-6, LOGIC)
+    assert measure.measure("regulate", vectors) == plain
+
+
+def test_discharge_missing_vector_fails():
+    vectors = regulate_vectors(0.3e-6)
+    del vectors["v(xdut.discharge)"]
+    with pytest.raises(measure.MeasureError, match=re.escape("v(xdut.discharge)")):
         measure.measure("regulate", vectors)
 
 

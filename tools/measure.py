@@ -190,6 +190,18 @@ def check_controller(run):
     return released
 
 
+def check_no_discharge(run, released):
+    """Void a run at one level code in which the rail sink ran after the release.
+
+    With the code held, the controller never sees a change, so discharge must stay low.
+    """
+    late = run.time > released
+    high = late & (run.discharge > run.logic)
+    if np.any(high):
+        when = float(run.time[np.argmax(high)])
+        raise MeasureError(f"discharge rose at {when * 1e6:.3f} us with the code held, so the run is void")
+
+
 def phase_figures(time, phase_a, phase_b, vdd, vddh, after):
     """Lowest phase voltage, and phase A's level as phase B starts each full rise, in % of VDDH."""
     span = time >= after
@@ -293,6 +305,7 @@ def measure_startup(run):
 
 def measure_regulate(run):
     released = check_controller(run)
+    check_no_discharge(run, released)
     falls = trips(run.time, run.below, run.clock, run.logic)
     falls = falls[falls > released]
     start, stop, periods = skip_window(falls, run.time[0], run.time[-1], "regulate")
@@ -308,6 +321,7 @@ def measure_regulate(run):
 
 def measure_switchon(run):
     released = check_controller(run)
+    check_no_discharge(run, released)
     t_sw = first_crossing(run.time, run.sw, run.logic, True, what="sw")
 
     # Prior mean from the burst that starts the run
@@ -490,6 +504,7 @@ def measure_outputs(run):
     the off interval counts in full, as in measure_switchon.
     """
     released = check_controller(run)
+    check_no_discharge(run, released)
     events = command_events(run)
     everyone = set(range(OUTPUTS))
     burst_times = bursts(run)
@@ -682,10 +697,11 @@ CONTROLLER = ("release_meta", "release_sync", "below_sample", "pgood", "pump_clk
 
 BENCHES = {
     "startup": (measure_startup, ("rail", "en", "below", "clock", "phase_a", "phase_b", "vdd", "vddh", *CONTROLLER)),
-    "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power", "vdd", *CONTROLLER)),
+    "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power", "vdd", "discharge", *CONTROLLER)),
     "switchon": (measure_switchon, ("rail", "en", "sw", "load", "below", "clock", "pump_clock", "power", "vdd",
-                                    *CONTROLLER)),
-    "outputs": (measure_outputs, ("rail", "en", "below", "clock", "pump_clock", "power", "vdd", *CONTROLLER,
+                                    "discharge", *CONTROLLER)),
+    "outputs": (measure_outputs, ("rail", "en", "below", "clock", "pump_clock", "power", "vdd", "discharge",
+                                  *CONTROLLER,
                                   *(f"load{index}" for index in range(OUTPUTS)),
                                   *(f"sw{index}" for index in range(OUTPUTS)))),
     "modes": (measure_modes, ("rail", "en", "below", "clock", "pump_clock", "vdd", "sel0", "sel1", *CONTROLLER,
