@@ -215,3 +215,8 @@ Rail sink running in regulation after power-up
 ----------------------------------------------
 
 A ``regulate`` run at ff_hot with the settle-window controller gave a ripple of 162 mV and 1.59 mW, against 96.8 mV before the level code. Its waveforms showed ``discharge`` high for 27% of the run, in 13 pulses of two clock periods up to 2.0 us, at code 00 with no code change. The threshold benches raised ``en`` with the supplies, so ``RESET_B`` of the controller's flops never went low, and the flops powered up in whatever state the ramp left: ``code_applied`` came up at 11 while ``code_sync`` took 00 at the first rising edge, which the controller read as a code change, so the sink ran through a settle window of 32 samples. Before the level code this went unseen, because the release flops powering up high looked like a release. The datasheet asks for ``en`` low until both supplies are up, and the benches now follow it: ``en`` rises 10 ns after the supplies in ``regulate``, ``switchon``, ``outputs`` and ``modes``, every driver is preset off while ``en`` is low, and each load charges when ``en`` rises. ``modes`` holds code 00 for 2.2 us instead of 0.8 us, so that the five loads charging at once leave whole skip periods in its first window. ``tools/measure.py`` now voids a run of ``regulate``, ``switchon`` or ``outputs`` in which ``discharge`` rises after the release.
+
+Controller fault at the last sample of a run
+--------------------------------------------
+
+The first ``modes`` run at ff_hot with the longer first window was voided by two controller faults at 11.599 us, 1 ns before its end: ``below_sample`` and the pump clock changed after a falling clock edge that came within the 5 ns flop window of the stop. The measurement took only the edges with 5 ns of run after them, so that it could judge the flop's value after each edge, and then found no edge before that change. Every edge up to the stop now explains a change after it, and only the edges with 5 ns of run after them have their values judged. The same run then gave every figure.

@@ -237,6 +237,19 @@ def controller_run(vectors):
     return measure.Run(vectors, ("en", "clock", "below", "vdd", *measure.CONTROLLER))
 
 
+@pytest.mark.parametrize("cut", [1.5e-9, 3e-9])
+def test_flop_change_after_the_last_edge_passes(cut):
+    """A run that stops within the flop window of a clock edge keeps the change that follows that edge."""
+    vectors = regulate_vectors(0.3e-6)
+    time = vectors["time"]
+    sample = vectors["v(xdut.xctrl.below_sample)"]
+    changes = measure.crossings(time, sample, LOGIC / 2, rising=True)
+    stop = float(changes[changes > 1e-6][0]) + cut
+    kept = time <= stop
+    run = controller_run({name: np.asarray(values)[kept] for name, values in vectors.items()})
+    assert measure.check_controller(run) == pytest.approx(RELEASE + FLOP_DELAY, abs=STEP)
+
+
 def test_release_that_holds_passes():
     vectors = regulate_vectors(0.3e-6)
     assert measure.check_controller(controller_run(vectors)) == pytest.approx(RELEASE + FLOP_DELAY, abs=STEP)

@@ -133,6 +133,10 @@ def controller_faults(time, clock, en, nets, released, level):
     stop = float(falls_en[0]) if falls_en.size else float(time[-1])
     rises = crossings(time, clock, level, rising=True)
     falls = crossings(time, clock, level, rising=False)
+    # Any edge up to the stop explains a change after it, but only an edge with FLOP_WINDOW of run after it
+    # has its values judged
+    rises_any = rises[(rises > released) & (rises < stop)]
+    falls_any = falls[(falls > released) & (falls < stop)]
     rises = rises[(rises > released) & (rises < stop - FLOP_WINDOW)]
     falls = falls[(falls > released) & (falls < stop - FLOP_WINDOW)]
     high = {name: (lambda when, name=name: np.interp(when, time, nets[name]) > level) for name in nets}
@@ -145,11 +149,12 @@ def controller_faults(time, clock, en, nets, released, level):
                 faults.append((float(when), f"{name} changed away from its clock edge"))
 
     # Flop changes only just after their own clock edges
-    for name, edges in (("release_meta", rises), ("release_sync", rises), ("below_sample", falls), ("pgood", falls)):
+    for name, edges in (("release_meta", rises_any), ("release_sync", rises_any), ("below_sample", falls_any),
+                        ("pgood", falls_any)):
         changes = np.concatenate([crossings(time, nets[name], level, True), crossings(time, nets[name], level, False)])
         after_edge(name, edges, changes)
-    after_edge("pump_clk rise", rises, crossings(time, nets["pump_clk"], level, True))
-    after_edge("pump_clk fall", falls, crossings(time, nets["pump_clk"], level, False))
+    after_edge("pump_clk rise", rises_any, crossings(time, nets["pump_clk"], level, True))
+    after_edge("pump_clk fall", falls_any, crossings(time, nets["pump_clk"], level, False))
 
     # Values after each edge
     for name in ("release_meta", "release_sync"):
