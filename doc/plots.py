@@ -254,8 +254,7 @@ def plot_modes(runs, out):
     top.plot(us, rail, color=COLORS["rail"], linewidth=0.9, label="rail")
     top.set_ylabel("V")
     top.set_ylim(3.0, 5.4)
-    top.set_title(f"{title('modes', 'tt', folder)}
-five outputs on: t_down {figures['t_down']:.2f} us, "
+    top.set_title(f"{title('modes', 'tt', folder)}\nfive outputs on: t_down {figures['t_down']:.2f} us, "
                   f"t_up {figures['t_up']:.2f} us", fontsize=9)
     tidy(top)
 
