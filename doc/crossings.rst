@@ -370,3 +370,5 @@ The waveforms also showed two things that the figures do not:
 - ``phase_b`` rose 0.15 to 0.35 V above VDD for about a nanosecond at the start of every fall, while the gate of path B's pull-up rose to VDDH. The pull-up's predriver now runs from VDD on path B, and ``phase_b`` stays within 0.21 V of VDD.
 - ``below`` rises to about 1 V while the supplies ramp and falls near 60 ns. The measurement counts trips only after the controller's release, so this glitch is no longer taken as the first trip.
 - The scan of the runs at 550 pF found the gap-delay nodes of bb_nol (``da1``, ``db1``, ``da3``, ``db3``) 0.38 to 0.68 V below ground and the latch node ``lsb`` of both phase paths 0.51 to 0.61 V below ground at every edge, in every run. Both were mended (review finding R16), and ``junction_forward`` now reads at most 0.21 V in the start-up and five-output crossing runs above.
+
+No crossing was run again after the level code, the rail sink and the threshold benches with ``en`` held low through the supply ramp came in (commits 51f6fec to e016343), and none covers the ``modes`` bench; the figures above are from the commits they name.

@@ -220,3 +220,8 @@ Controller fault at the last sample of a run
 --------------------------------------------
 
 The first ``modes`` run at ff_hot with the longer first window was voided by two controller faults at 11.599 us, 1 ns before its end: ``below_sample`` and the pump clock changed after a falling clock edge that came within the 5 ns flop window of the stop. The measurement took only the edges with 5 ns of run after them, so that it could judge the flop's value after each edge, and then found no edge before that change. Every edge up to the stop now explains a change after it, and only the edges with 5 ns of run after them have their values judged. The same run then gave every figure.
+
+Tap reading high after start-up
+-------------------------------
+
+The ``model`` bench's transistor run at tt gave a ripple of 132 mV against the model's 68 mV, and a mean rail 12 mV under the model's, where the runs before the switched ladder gave 70.5 mV and 2.3 mV. The rail's low points after start-up climbed from 4.88 V at the first trip to 4.945 V over three to four skip periods. In the ``startup`` run at tt of the same CI run, the tap stood 1.7% over its resting share of the rail at 2.2 us, just before the first trip, and decayed with a time constant of about 0.9 us. The switched ladder's compensation was trimmed for small steps at every code (the ``div`` bench takes 101 to 102% of a step at code 00), and a rise of 4 V in 2 us leaves the inner nodes short of their resting charge for about a microsecond, so the comparator trips early. Every row is met with it: ``model_error`` is at most 14 mV against 60 mV, and the settled rail of ``startup`` is 4.956 V at tt. It is not mended here; a compensation that holds for the start-up ramp as well as for the code steps is the fix to try.

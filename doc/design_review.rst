@@ -141,5 +141,5 @@ Five outputs and the review's repairs
      - The planned five-output and mode benches as separate decks, and a second transistor run in the model bench, would bring CI near its 30 minutes.
      - major
      - One ``outputs`` deck a corner holds every five-output figure, one ``modes`` deck a corner steps through every code with all five outputs on and holds both code steps, and the model bench's one transistor run gives both model figures.
-     - CI time recorded with each change.
+     - CI time recorded with each change; the run time of one ``modes`` and one ``outputs`` deck is over the 10 minutes and stands in ``signoff/pending`` (``modes_run_time``, ``outputs_run_time``) with its best figure.
 

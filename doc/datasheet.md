@@ -52,53 +52,101 @@ When a switch command rises, its driver charges the 20 pF gate from the rail in 
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 5fdf8c9, which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`, both ending in `SIGNOFF PASS`. The rows of the `outputs` and `model` benches come from `signoff sim signoff/budboost.toml outputs` and `model` at each corner on commit 7cae6ed, after those two benches were shortened. The `.ci/run` on the commit that added this text gave the same figures. The netlist column says what was simulated. "Extracted" means that the drawn pump core was simulated from its extraction with capacitance, the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp and the five bb_drv from their schematics with estimated wire loads. "Model" means `model/bb_model.sv` in Icarus.
+The figures below come from the run of `.ci/run` on a clean clone of commit a13a80b, which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`, both ending in `SIGNOFF PASS`. The netlist column says what was simulated. "Extracted" means that the drawn pump core was simulated from its extraction with capacitance, the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp, bb_dis and the five bb_drv from their schematics with estimated wire loads. "Model" means `model/bb_model.sv` in Icarus. Every whole-circuit bench runs at code 00 unless it names a code, and every bench that starts at the comparator's threshold holds `en` low until 10 ns after the supplies are up.
 
 | Parameter | Bench | Netlist | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| Settled rail after start-up | startup | extracted | 4.956 (ss_cold) | 4.963 | 5.017 (ff_hot) | 4.75 to 5.25 | V |
+| Settled rail after start-up | startup | extracted | 4.956 (tt) | 4.956 | 5.016 (ff_hot) | 4.75 to 5.25 | V |
 | Enable to rail above 4.75 V | startup | extracted | 1.41 (ff_hot) | 1.95 | 3.90 (ss_cold) | at most 6 | us |
-| Mean rail over whole skip periods | regulate | extracted | 4.966 (ss_cold) | 4.977 | 4.992 (ff_hot) | 4.75 to 5.25 | V |
-| Ripple, peak to peak | regulate | extracted | 52.9 (ss_cold) | 70.0 | 96.8 (ff_hot) | at most 250, stretch 100 | mV |
-| Rail trip, one sigma of 30 mismatch samples | offset | schematic | 14.0 (ff_hot) | 14.1 | 14.5 (ss_cold) | at most 83.3 | mV |
+| Mean rail over whole skip periods | regulate | extracted | 4.965 (ss_cold) | 4.975 | 4.990 (ff_hot) | 4.75 to 5.25 | V |
+| Ripple, peak to peak | regulate | extracted | 57.0 (ss_cold) | 77.1 | 97.0 (ff_hot) | at most 250, stretch 100 | mV |
+| Rail trip, one sigma of 30 mismatch samples | offset | schematic | 10.6 (ff_hot) | 11.0 | 11.5 (ss_cold) | at most 83.3 | mV |
 | Recovery after switch-on, to 3% | switchon | extracted | 0 | 0 | 0 | at most 5 | us |
-| Load rise, 10 to 90% | switchon | extracted | 66.9 (ss_cold) | 72.6 | 79.3 (ff_hot) | at most 200 | ns |
-| Regulation power, output 0 on | regulate | extracted | | 0.366 | | at most 1.1 | mW |
-| Energy of one on-off cycle | switchon | extracted | | 0.62 | | | nJ |
-| Largest gate-to-terminal voltage | all four | extracted | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
-| Largest drain-to-source voltage | all four | extracted | | | 5.12 (ff_hot, switchon) | at most 10.5 | V |
-| Model mean rail less the transistors' | model | model and extracted | 0.3 (ss_cold) | 2.3 | 2.3 (tt) | at most 60 | mV |
+| Load rise, 10 to 90% | switchon | extracted | 66.9 (ss_cold) | 74.1 | 79.3 (ff_hot) | at most 200 | ns |
+| Regulation power, output 0 on | regulate | extracted | | 0.407 | | at most 1.1 | mW |
+| Energy of one on-off cycle | switchon | extracted | | 0.60 | | | nJ |
+| Largest gate-to-terminal voltage | startup, regulate, switchon | extracted | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
+| Largest drain-to-source voltage | startup, regulate, switchon | extracted | | | 5.12 (ff_hot, switchon) | at most 10.5 | V |
+| Model mean rail less the transistors' | model | model and extracted | 12.4 (tt) | 12.4 | 14.1 (ff_hot) | at most 60 | mV |
 | Model enable-to-4.75 V time less the transistors', in % of theirs | model | model and extracted | 3.8 (tt) | 3.8 | 4.4 (ff_hot) | at most 10 | % |
 | Enable to rail above 4.75 V, ff_hot with VDD 1.62 V | startup | extracted | | | 1.00 | at most 6 | us |
-| Settled rail, ff_hot with VDD 1.62 V | startup | extracted | | | 5.006 | 4.75 to 5.25 | V |
-| Largest forward bias of a drain or source junction | all four | extracted | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
+| Settled rail, ff_hot with VDD 1.62 V | startup | extracted | | | 5.009 | 4.75 to 5.25 | V |
+| Largest forward bias of a drain or source junction | startup, regulate, switchon, outputs, modes | extracted | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
 | Pump output with 25 uA of load, clocked without a break | pump | extracted | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
 
-A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.035 V, a lowest mean rail less three sigma of 4.922 V, and a total power at tt of 0.372 mW (regulation with output 0 on, plus one on-off cycle's energy at 10 kHz). The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells, whose worst node rises 0.32 V above VDD at tt.
+A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.025 V, a lowest mean rail less three sigma of 4.931 V, and a total power at tt of 0.413 mW (regulation with output 0 on, plus one on-off cycle's energy at 10 kHz). The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells. The regulation power at tt was 0.366 mW before the level code and is 0.407 mW with it; the runs do not break the difference down by block. The model's mean rail is 12 to 14 mV over the transistors' because the transistors' first trips after start-up come early (see the model below).
 
 ### Five outputs
 
-The `outputs` bench starts in regulation with every output off. Outputs 1 to 4 switch on at 0.3 us, output 0 switches on alone at 2.0 us, all five switch off at 3.2 us and on again at once at 3.7 us, and the run ends at 6.5 us. Every load carries 20 pF, and 20 uA while its command is high. The prior mean of an event is the midpoint of the rail at the start of the last regulation burst before it and the rail's peak from there to the event. An output is wrong when it is below 90% of the rail while commanded on, or above 10% of VDD while commanded off, at 20 ns before each event or at the end of the run.
+The `outputs` bench starts at the comparator's threshold with every output off and `en` rising 10 ns after the supplies. Outputs 1 to 4 switch on at 0.3 us, output 0 switches on alone at 2.0 us, all five switch off at 3.2 us and on again at once at 3.7 us, and the run ends at 6.5 us. Every load carries 20 pF, and 20 uA while its command is high. The prior mean of an event is the midpoint of the rail at the start of the last regulation burst before it and the rail's peak from there to the event. An output is wrong when it is below 90% of the rail while commanded on, or above 10% of VDD while commanded off, at 20 ns before each event or at the end of the run.
 
 | Parameter | Netlist | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output 0 rise, 10 to 90%, outputs 1 to 4 on | extracted | 66.6 (ss_cold) | 75.0 | 82.0 (ff_hot) | at most 200 | ns |
-| Recovery after output 0 switches on, to 3% | extracted | 0 (ss_cold) | 0.07 | 0.07 (tt) | at most 5 | us |
-| Recovery after all five switch on at once, to 3% | extracted | 0.62 (ff_hot) | 0.64 | 1.11 (ss_cold) | at most 5 | us |
-| Slowest output, command to 90% of the prior mean, all five at once | extracted | 340 (tt) | 340 | 433 (ss_cold) | at most 1000 | ns |
+| Output 0 rise, 10 to 90%, outputs 1 to 4 on | extracted | 67.7 (ss_cold) | 71.5 | 81.6 (ff_hot) | at most 200 | ns |
+| Recovery after output 0 switches on, to 3% | extracted | 0 | 0 | 0 | at most 5 | us |
+| Recovery after all five switch on at once, to 3% | extracted | 0.61 (ff_hot) | 0.62 | 1.13 (ss_cold) | at most 5 | us |
+| Slowest output, command to 90% of the prior mean, all five at once | extracted | 320 (tt) | 320 | 448 (ss_cold) | at most 1000 | ns |
 | Highest voltage of an off output while others switch | extracted | | 0.004 | 0.022 (ss_cold) | at most 100 | mV |
 | Outputs whose state differs from their command | extracted | 0 | 0 | 0 | 0 | |
-| Regulation power with five on, plus five on-off cycles at 10 kHz | extracted | | 1.47 | | at most 2.0 | mW |
+| Regulation power with five on, plus five on-off cycles at 10 kHz | extracted | | 1.45 | | at most 2.0 | mW |
 | Largest gate-to-terminal voltage | extracted | | | 5.03 (ff_hot) | at most 5.5 | V |
 | Largest drain-to-source voltage | extracted | | | 5.04 (ff_hot) | at most 10.5 | V |
 
-At tt the five outputs take 1.41 mW in regulation and 6.0 nJ for one on-off cycle of all five.
+At tt the five outputs take 1.39 mW in regulation and 6.1 nJ for one on-off cycle of all five.
+
+### Programmable rail
+
+The `div` bench steps the rail from 96.5% to 98.5% of each level, under the trip, with the divider's tap switches set for the code and the comparator's input as the tap's load, and the `dis` bench sweeps the rail from 3.5 to 5.0 V under the sink with `en` and `dis` high, with each low, and switches `dis` on a 5.0 V rail. The figures below come from the same run of `.ci/run` on commit a13a80b, on schematics; `signoff sim signoff/budboost.toml div` and `dis` at each corner on commit e016343 gave the same figures.
+
+| Parameter | Code | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Divider ratio less the one that trips at 99% of the level | 00 | 0.016 | 0.014 | 0.021 | -0.5 to 0.5 | % |
+| | 01 | 0.013 | 0.012 | 0.017 | | |
+| | 10 | 0.013 | 0.012 | 0.017 | | |
+| | 11 | 0.003 | 0.002 | 0.003 | | |
+| Tap's share of a rail step 5 ns after it | 00 | 102.0 | 102.2 | 102.0 | 95 to 105 | % |
+| | 01 | 101.3 | 101.6 | 101.2 | | |
+| | 10 | 101.4 | 101.7 | 101.2 | | |
+| | 11 | 102.1 | 102.5 | 101.9 | | |
+| Tap's lowest share of the step, 5 ns to 1.5 us after it | 00 | 101.1 | 101.4 | 100.8 | 95 to 105 | % |
+| | 01 | 100.6 | 100.7 | 100.5 | | |
+| | 10 | 100.1 | 100.0 | 100.3 | | |
+| | 11 | 98.7 | 98.2 | 99.7 | | |
+| Tap settled within 5% of the step | 00 | 1.11 | 1.16 | 1.11 | at most 5 | ns |
+| | 01 | 1.08 | 1.12 | 1.07 | | |
+| | 10 | 1.08 | 1.14 | 1.06 | | |
+| | 11 | 0.92 | 0.92 | 0.92 | | |
+| Lowest sink current, rail 3.5 to 5.0 V | | 287.9 | 260.8 | 320.8 | at least 200 | uA |
+| Highest sink current, rail 3.5 to 5.0 V | | 411.2 | 372.4 | 458.0 | at most 600 | uA |
+| Sink current with `en` or `dis` low, rail at 5.0 V | | 2.5e-5 | 5.6e-6 | 0.0038 | at most 0.1 | uA |
+| `dis` rise to 90% of the sink current | | 1.31 | 2.41 | 0.84 | at most 20 | ns |
+| `dis` fall to 10% of the sink current | | 2.48 | 3.18 | 1.90 | at most 20 | ns |
+
+The `modes` bench starts at the comparator's threshold with all five outputs commanded on, every load at 20 pF and 20 uA, and `en` rising 10 ns after the supplies, so all five loads charge at once when `en` rises. It holds code 00 to 2.2 us, 11 to 5.9 us, 00 to 8.6 us, 01 to 10.1 us and 10 to the end at 11.6 us. Each level is judged in the first window that its code holds, over the whole skip periods between the first and the last comparator trip after the rail has come within 5% of the level and stayed there. The step times run from the code edge until the rail is within 5% of the new level and stays there. The figures below come from the same run of `.ci/run` on commit a13a80b, on the extracted netlist; `signoff sim signoff/budboost.toml modes` at each corner on commit e016343 gave the same figures.
+
+| Parameter | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|
+| Mean rail less the level, code 00 (5.0 V) | -0.99 | -1.19 | -0.75 | -5 to 5 | % |
+| Mean rail less the level, code 01 (4.5 V) | 2.10 | 2.76 | 1.80 | -5 to 5 | % |
+| Mean rail less the level, code 10 (4.0 V) | 2.72 | 3.10 | 1.88 | -5 to 5 | % |
+| Mean rail less the level, code 11 (3.5 V) | 1.72 | 2.20 | 0.95 | -5 to 5 | % |
+| Ripple, code 00 | 64.8 | 39.1 | 94.1 | at most 250 | mV |
+| Ripple, code 01 | 175.9 | 155.6 | 232.2 | at most 250 | mV |
+| Ripple, code 10 | 113.2 | 88.2 | 182.3 | at most 250 | mV |
+| Ripple, code 11 | 164.3 | 168.6 | 193.5 | at most 250 | mV |
+| Step 00 to 11, code edge to within 5% of 3.5 V | 2.00 | 2.25 | 1.67 | at most 5 | us |
+| Step 11 to 00, code edge to within 5% of 5.0 V | 1.23 | 2.37 | 1.03 | at most 5 | us |
+| Largest gate-to-terminal voltage | 5.01 | 5.00 | 5.02 | at most 5.5 | V |
+| Largest drain-to-source voltage | 5.05 | 5.00 | 5.05 | at most 10.5 | V |
+| Largest forward bias of a drain or source junction | 0.20 | 0.20 | 0.17 | at most 0.3 | V |
+
+The windows of codes 01 and 10 last 1.5 us, shorter than the 32 samples of the settle window after a code change (1.6 us at tt, 2.2 us at ss_cold), so in them the sink still runs on every sample that finds the rail above the trip and the pump on every sample that finds it below. The rail steps down to the new level in sink pulses of one clock period, and the ripple there holds the sink's steps as well as the pump's, which is why it is largest at 4.5 V and at ff_hot, where the sink is strongest. The means sit 1 to 3% over the level because the trip is at 99% of the level and the rail rises by a whole pump cycle above it. Over the longer windows of the model's record (see below) the mean rail is within 0.4% of each level. The 3.5 V window at tt and ss_cold and the 4.0 V window at every corner hold one whole skip period, the others two or three. In each run `discharge` stays low at code 00 until the first code change, every code flop changes only at its own clock edge, and `tap_sel` follows the synchronised code with one switch on at a time, all four off for under 1 ns at each change.
 
 ## Model
 
-`model/bb_model.sv` is a real-number model of the whole circuit around the controller RTL, on a fixed 0.2 ns step. The oscillator is a clock of the measured period T. On each gated rising edge the pump moves (Voc - Vrail) T / Rout of charge into the rail capacitance, where Voc and Rout are the line through the pump's measured current at two rail levels, 3.0 V and 5.0 V. Between edges the rail falls by Vrail / Rrail and by the current that the drivers pass to their loads. `below` follows the rail one measured delay after it crosses the measured trip. Each of the five drivers charges its 20 pF load as a first-order edge with the measured 10 to 90% rise. The rail starts from its passive level, the level that D1 to D4 charge it to before the first pump edge.
+`model/bb_model.sv` is a real-number model of the whole circuit around the controller RTL, on a fixed 0.2 ns step. The oscillator is a clock of the measured period T. On each gated rising edge the pump moves (Voc - Vrail) T / Rout of charge into the rail capacitance, where Voc and Rout are the line through the pump's measured current at two rail levels, 3.0 V and 5.0 V. Between edges the rail falls by Vrail / Rrail, by Vrail / Rsink while `discharge` and `en` are high, and by the current that the drivers pass to their loads. `below` follows the rail one measured delay after it crosses the trip of the code that `tap_sel` selects, and each code has its own measured trip and rail resistance, because only the divider changes with the code. Rsink is fitted through the sink's current at seven rail levels from 3.5 to 5.0 V. Each of the five drivers charges its 20 pF load as a first-order edge with the measured 10 to 90% rise. The rail starts from its passive level, the level that D1 to D4 charge it to before the first pump edge.
 
-The `model` bench takes every parameter from block runs at the corner (the `osc` and `drv` benches, `model/pump_fit.sp`, `model/trip.sp`, `model/rail.sp`, and `model/startup.sp` stopped at the first pump edge for the passive level). It then runs `model/startup.sp` on the transistors, a start-up from zero with output 0 on that runs on into regulation for 8 us, runs the model through the same conditions, and compares the two enable-to-4.75 V times and the two mean rails over whole skip periods after start-up. Its parameters in the runs of commit 7cae6ed were:
+The `model` bench takes every parameter from block runs at the corner (the `osc` and `drv` benches, `model/pump_fit.sp`, `model/trip.sp` at every code, `model/rail.sp`, `model/sink.sp`, and `model/startup.sp` stopped at the first pump edge for the passive level). It then runs `model/startup.sp` on the transistors, a start-up from zero with output 0 on that runs on into regulation for 8 us, runs the model through the same conditions, and compares the two enable-to-4.75 V times and the two mean rails over whole skip periods after start-up. Its parameters in the run of `.ci/run` on a clean clone of commit a13a80b were:
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -108,23 +156,29 @@ The `model` bench takes every parameter from block runs at the corner (the `osc`
 | Pump line, open-circuit rail Voc | 8.48 | 7.83 | 7.69 | V |
 | Pump line, output resistance Rout | 4.78 | 6.98 | 3.50 | kohm |
 | Passive rail at the first pump edge | 0.73 | 0.22 | 1.52 | V |
-| Rail trip | 4.950 | 4.949 | 4.952 | V |
-| Comparator delay, rail rising, 20 mV over | 10.7 | 8.4 | 11.4 | ns |
-| Comparator delay, rail falling, 20 mV under | 9.7 | 10.6 | 7.9 | ns |
-| Rail capacitance | 552 | 616 | 490 | pF |
-| Rail resistance to ground at rest | 1.49 | 1.64 | 1.34 | Mohm |
+| Rail trip, code 00 | 4.949 | 4.949 | 4.951 | V |
+| Rail trip, code 01 | 4.454 | 4.454 | 4.456 | V |
+| Rail trip, code 10 | 3.959 | 3.959 | 3.961 | V |
+| Rail trip, code 11 | 3.465 | 3.464 | 3.466 | V |
+| Comparator delay, rail rising, 20 mV over, code 00 | 10.7 | 8.2 | 11.2 | ns |
+| Comparator delay, rail falling, 20 mV under, code 00 | 10.0 | 11.2 | 8.0 | ns |
+| Rail capacitance | 552 | 617 | 491 | pF |
+| Rail resistance to ground at rest, code 00 | 1.49 | 1.64 | 1.33 | Mohm |
+| Sink resistance Rsink | 12.16 | 13.42 | 10.91 | kohm |
 | Load current while on | 20.07 | 20.14 | 20.04 | uA |
 | Driver rise into 20 pF | 72.9 | 65.7 | 80.8 | ns |
 | Model enable to 4.75 V | 2.13 | 4.29 | 1.46 | us |
-| Transistor enable to 4.75 V | 2.05 | 4.11 | 1.52 | us |
-| Model mean rail | 4.978 | 4.966 | 4.990 | V |
-| Transistor mean rail | 4.980 | 4.967 | 4.989 | V |
-| Model ripple | 68.0 | 46.9 | 95.0 | mV |
-| Transistor ripple | 70.5 | 47.1 | 96.9 | mV |
+| Transistor enable to 4.75 V | 2.05 | 4.12 | 1.52 | us |
+| Model mean rail | 4.977 | 4.966 | 4.991 | V |
+| Transistor mean rail | 4.964 | 4.953 | 4.977 | V |
+| Model ripple | 68.0 | 48.1 | 95.0 | mV |
+| Transistor ripple | 131.7 | 73.7 | 154.6 | mV |
 
 The line through the two points is not the pump's small-signal output resistance. It is fitted to the range where the start-up spends its time, so the model's current is right within a few percent between 3 and 5 V. Below about 2.5 V at tt (3.3 V at ff_hot) the pump gives more current than the line, and the model starts a little slower there and catches up by about 2 us.
 
-Records too long for a transistor run use the model. `make record` runs the blocks at tt and then the model for 1 ms from the passive rail, with each of the five outputs toggling at 10 kHz, output K first switching on at 20 + 20 K us. In the record made for the plots below (`make record`, into `build/plots/record`), the rail averaged 4.975 V after start-up and stayed between 4.803 and 5.016 V over 48 switch-on events of the five outputs. The deepest dip at a switch-on was 173 mV, and the rail was back within 3% of its prior mean 0.09 us after each one.
+On transistors the rail's low points after start-up climb from about 4.88 V at the first trip to 4.945 V over three to four skip periods at tt, while the model holds its trip from the first period. The divider's tap takes 101 to 102% of a fast rail step at code 00 (the `div` bench), and after the rail's rise of about 4 V during start-up the tap reads the rail high: in the `startup` run at tt of the same CI run, the tap is 1.7% over its resting share of the rail at 2.2 us, 1.3% at 2.5 us, 0.4% at 3.5 us and under 0.1% from 5 us, a decay with a time constant of about 0.9 us, so the first trips come early. The transistors' mean rail over the bench's window is therefore 12 to 14 mV under the model's, and their ripple over the same window holds the climb; in steady regulation (`regulate`, which starts with the ladder at its resting shares) the ripple is 57 to 97 mV.
+
+Records too long for a transistor run use the model. `make record` runs the blocks at tt and then the model for 1 ms from the passive rail, with each of the five outputs toggling at 10 kHz, output K first switching on at 20 + 20 K us, and the level code stepping from 00 to 11 at 305 us, back to 00 at 505 us, to 01 at 655 us and to 10 at 805 us. In the record made for the plots below (`make record` on commit e016343, into `build/plots/record`), the mean rail over each code's windows, from 10 us after its step, was 4.974 V at code 00, 4.484 V at 01, 3.993 V at 10 and 3.503 V at 11. The step from 00 to 11 came within 5% of 3.5 V in 2.0 us and the step back in 0.96 us. Over the 43 switch-on events of the five outputs that met no code step, the deepest dip was 173 mV, and the rail was back within 3% of its prior mean 0.09 us after each one.
 
 ## Plots
 
@@ -146,9 +200,13 @@ Switch-on at tt with the 3% band around the prior mean, and the load's rise (`si
 
 The five outputs at tt: outputs 1 to 4 switch on, then output 0 alone, then all five switch off and on at once, with the 3% band around the prior mean of the last event, and the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml outputs --corner tt`).
 
+![Rail levels and code steps at tt](plot_modes.png)
+
+The rail at every code with all five outputs on, each level with its 5% band: code 00, a step down to 11 and back up to 00, then 01 and 10, with the code, the sink's `discharge`, the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml modes --corner tt`).
+
 ![Model record at 10 kHz](plot_record.png)
 
-The model over 1 ms with the five outputs toggling at 10 kHz, parameters from block runs at tt (`make record`). The zoom shows output 0's switch-on nearest the middle of the record.
+The model over 1 ms with the five outputs toggling at 10 kHz and the level code stepping from 00 to 11, back to 00, then to 01 and 10, parameters from block runs at tt (`make record`). The zoom shows output 0's switch-on nearest the middle of the record.
 
 ![Pump core layout](bb_pump_layout.png)
 
@@ -156,13 +214,14 @@ The drawn pump core, 253 by 297 um, from `layout/bb_pump.py` (`make doc/bb_pump_
 
 ## Open items
 
-These stand in `signoff/pending`. None of them is a row of the specification, and every row of the project's own is met.
+These stand in `signoff/pending`. None of them is a row of the specification or of `signoff/budboost.toml`.
 
 - bb_cmp, bb_div, bb_drv and bb_dis are not drawn. They are simulated from their schematics with estimated wire loads.
+- One `modes` run takes 28 to 31 minutes and one `outputs` run about 19 minutes on one core, against the 10 minutes that the review of the plan for the modes asks for (R22). The controller with the level code holds about half of the transistors of a whole-circuit run.
 
 ## Using budboost
 
-Instantiate the `budboost` subcircuit from `spice/budboost.spice`, with the leaf blocks of `spice/` and the controller netlist that `make ctrl` writes into `build/`. Drive `vref` from a source that holds 1.2 V while it supplies up to 7.6 uA, and give `en` and every switch command full 1.8 V logic levels. An output that you do not use must have its command tied low. Keep `en` low until both supplies are up, because the controller's flops power up in no known state.
+Instantiate the `budboost` subcircuit from `spice/budboost.spice`, with the leaf blocks of `spice/` and the controller netlist that `make ctrl` writes into `build/`. Drive `vref` from a source that holds 1.2 V while it supplies up to 7.6 uA, and give `en` and every switch command full 1.8 V logic levels. An output that you do not use must have its command tied low. Keep `en` low until both supplies are up, because the controller's flops power up in no known state: with `en` rising with the supplies, a controller that powered up with a wrong applied code reads a code change at once and runs the rail sink for up to 32 clock periods. Give `sel0` and `sel1` full 1.8 V logic levels too; they may change at any time while `en` is high.
 
 | Command | What it does |
 |---|---|
