@@ -214,14 +214,19 @@ With the level code and the settle window the controller grew from 9 kit cells w
 Rail sink running in regulation after power-up
 ----------------------------------------------
 
-A ``regulate`` run at ff_hot with the settle-window controller gave a ripple of 162 mV and 1.59 mW, against 96.8 mV before the level code. Its waveforms showed ``discharge`` high for 27% of the run, in 13 pulses of two clock periods up to 2.0 us, at code 00 with no code change. The threshold benches raised ``en`` with the supplies, so ``RESET_B`` of the controller's flops never went low, and the flops powered up in whatever state the ramp left: ``code_applied`` came up at 11 while ``code_sync`` took 00 at the first rising edge, which the controller read as a code change, so the sink ran through a settle window of 32 samples. Before the level code this went unseen, because the release flops powering up high looked like a release. The datasheet asks for ``en`` low until both supplies are up, and the benches now follow it: ``en`` rises 10 ns after the supplies in ``regulate``, ``switchon``, ``outputs`` and ``modes``, every driver is preset off while ``en`` is low, and each load charges when ``en`` rises. ``modes`` holds code 00 for 2.2 us instead of 0.8 us, so that the five loads charging at once leave whole skip periods in its first window. ``tools/measure.py`` now voids a run of ``regulate``, ``switchon`` or ``outputs`` in which ``discharge`` rises after the release.
+A ``regulate`` run at ff_hot with the settle-window controller (``signoff sim signoff/budboost.toml regulate --corner ff_hot`` on commit be3e029) gave a ripple of 162 mV and 1.59 mW, against 96.8 mV before the level code. Its waveforms showed ``discharge`` high for 27% of the run, in 13 pulses of two clock periods up to 2.0 us, at code 00 with no code change. The threshold benches raised ``en`` with the supplies, so ``RESET_B`` of the controller's flops never went low, and the flops powered up in whatever state the ramp left: ``code_applied`` came up at 11 while ``code_sync`` took 00 at the first rising edge, which the controller read as a code change, so the sink ran through a settle window of 32 samples. Before the level code this went unseen, because the release flops powering up high looked like a release. The datasheet asks for ``en`` low until both supplies are up, and the benches now follow it: ``en`` rises 10 ns after the supplies in ``regulate``, ``switchon``, ``outputs`` and ``modes``, every driver is preset off while ``en`` is low, and each load charges when ``en`` rises. ``modes`` holds code 00 for 2.2 us instead of 0.8 us, so that the five loads charging at once leave whole skip periods in its first window. ``tools/measure.py`` now voids a run of ``startup``, ``regulate``, ``switchon`` or ``outputs``, and the model bench's transistor run, in which ``discharge`` rises after the release. The same ``regulate`` run on commit e016343 gave 97.0 mV and 0.54 mW at ff_hot with ``discharge`` low throughout.
 
 Controller fault at the last sample of a run
 --------------------------------------------
 
-The first ``modes`` run at ff_hot with the longer first window was voided by two controller faults at 11.599 us, 1 ns before its end: ``below_sample`` and the pump clock changed after a falling clock edge that came within the 5 ns flop window of the stop. The measurement took only the edges with 5 ns of run after them, so that it could judge the flop's value after each edge, and then found no edge before that change. Every edge up to the stop now explains a change after it, and only the edges with 5 ns of run after them have their values judged. The same run then gave every figure.
+The first ``modes`` run at ff_hot with the longer first window (``signoff sim signoff/budboost.toml modes --corner ff_hot`` on commit e016343) was voided by two controller faults at 11.599 us, 1 ns before its end: ``below_sample`` and the pump clock changed after a falling clock edge that came within the 5 ns flop window of the stop. The measurement took only the edges with 5 ns of run after them, so that it could judge the flop's value after each edge, and then found no edge before that change. Every edge up to the stop now explains a change after it, and only the edges with 5 ns of run after them have their values judged. The same run then gave every figure.
 
 Tap reading high after start-up
 -------------------------------
 
-The ``model`` bench's transistor run at tt gave a ripple of 132 mV against the model's 68 mV, and a mean rail 12 mV under the model's, where the runs before the switched ladder gave 70.5 mV and 2.3 mV. The rail's low points after start-up climbed from 4.88 V at the first trip to 4.945 V over three to four skip periods. In the ``startup`` run at tt of the same CI run, the tap stood 1.7% over its resting share of the rail at 2.2 us, just before the first trip, and decayed with a time constant of about 0.9 us. The switched ladder's compensation was trimmed for small steps at every code (the ``div`` bench takes 101 to 102% of a step at code 00), and a rise of 4 V in 2 us leaves the inner nodes short of their resting charge for about a microsecond, so the comparator trips early. Every row is met with it: ``model_error`` is at most 14 mV against 60 mV, and the settled rail of ``startup`` is 4.956 V at tt. It is not mended here; a compensation that holds for the start-up ramp as well as for the code steps is the fix to try.
+In the run of ``.ci/run`` on commit a13a80b, the ``model`` bench's transistor run at tt gave a ripple of 132 mV against the model's 68 mV, and a mean rail 12 mV under the model's, where the runs before the switched ladder gave 70.5 mV and 2.3 mV. The rail's low points after start-up climbed from 4.88 V at the first trip to 4.945 V over three to four skip periods. In the ``startup`` run at tt of that CI run, the tap stood 1.7% over its resting share of the rail at 2.2 us, just before the first trip, and decayed with a time constant of about 0.9 us. The switched ladder's compensation was trimmed for small steps at every code (the ``div`` bench takes 101 to 102% of a step at code 00), and a rise of 4 V in 2 us leaves the inner nodes short of their resting charge for about a microsecond, so the comparator trips early. Every row is met with it: ``model_error`` is at most 14 mV against 60 mV, and the settled rail of ``startup`` is 4.956 V at tt. It is not mended here; a compensation that holds for the start-up ramp as well as for the code steps is the fix to try.
+
+Plot script that did not compile
+--------------------------------
+
+``make plots`` stopped at once with a syntax error in ``doc/plots.py``: the title of the modes plot held a line break inside a one-line string, written when the modes plot was added, and no test imported the script, so ``make test`` passed. The title now uses ``\n``, and ``tests/test_plots.py`` loads the script, checks that every missing run fails with the command that makes it, and draws the record plot from a written record.

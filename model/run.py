@@ -332,8 +332,9 @@ def model_settling(record):
 
 def transistor_settling(vectors):
     """Figures of the transistor run, which is void if a controller flop misbehaved."""
-    run = measure.Run(vectors, ("rail", "en", "below", "clock", "vdd", *measure.CONTROLLER))
+    run = measure.Run(vectors, ("rail", "en", "below", "clock", "vdd", "discharge", *measure.CONTROLLER))
     released = measure.check_controller(run)
+    measure.check_no_discharge(run, released)
     figures = settling(run.time, run.rail, run.en, run.below, run.clock, released, run.logic, "transistors")
     return figures, run
 

@@ -20,7 +20,7 @@ bload0 load0 0 i={i_load}*tanh(v(load0)/{sink_knee})
 
 .tran 0.5n {tstop} 0 0.5n uic
 .save v(rail) v(load0) v(en) v(vdd) v(sw0) v(pgood) v(xdut.below) v(xdut.clk) v(xdut.pump_clk)
-.save v(xdut.xctrl.release_meta) v(xdut.xctrl.release_sync) v(xdut.xctrl.below_sample)
+.save v(xdut.xctrl.release_meta) v(xdut.xctrl.release_sync) v(xdut.xctrl.below_sample) v(xdut.discharge)
 
 .control
 run

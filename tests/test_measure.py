@@ -320,6 +320,7 @@ def test_controller_fault_voids_the_run(name, start, stop, value, message):
 
 
 @pytest.mark.parametrize("bench, vectors", [
+    ("startup", lambda: startup_vectors()),
     ("regulate", lambda: regulate_vectors(0.3e-6)),
     ("switchon", lambda: switchon_vectors(0.086, 0.1e-6)[0]),
     ("outputs", lambda: outputs_vectors()),

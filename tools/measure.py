@@ -292,7 +292,7 @@ class Run:
 
 
 def measure_startup(run):
-    check_controller(run)
+    check_no_discharge(run, check_controller(run))
     t_en = first_crossing(run.time, run.en, run.logic, True, what="en")
     t_rail = first_crossing(run.time, run.rail, RAIL_MIN, True, after=t_en, what="rail") - t_en
     falls = trips(run.time, run.below, run.clock, run.logic)
@@ -701,7 +701,8 @@ def measure_pump(run):
 CONTROLLER = ("release_meta", "release_sync", "below_sample", "pgood", "pump_clk")
 
 BENCHES = {
-    "startup": (measure_startup, ("rail", "en", "below", "clock", "phase_a", "phase_b", "vdd", "vddh", *CONTROLLER)),
+    "startup": (measure_startup, ("rail", "en", "below", "clock", "phase_a", "phase_b", "vdd", "vddh", "discharge",
+                                  *CONTROLLER)),
     "regulate": (measure_regulate, ("rail", "en", "below", "clock", "power", "vdd", "discharge", *CONTROLLER)),
     "switchon": (measure_switchon, ("rail", "en", "sw", "load", "below", "clock", "pump_clock", "power", "vdd",
                                     "discharge", *CONTROLLER)),
