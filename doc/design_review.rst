@@ -80,7 +80,7 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic wi
    * - R13
      - At ``reltol=1e-4`` a whole-circuit run takes 200 to 480 s on one core, so nine such runs, three more in the model bench, the mismatch samples, the pump configuration and the faults could pass the 30 minutes of CI.
      - major
-     - Every simulated fault is aimed at a row that runs at one corner or at a short block bench (the divider slip at ``divider_ratio``), the whole-circuit benches have ``minutes`` for their slowest corner, and CI is timed in each piece of work.
+     - Every simulated fault is aimed at a row that runs at one corner or at a short block bench (the divider slip at ``divider_ratio``), the whole-circuit benches have ``minutes`` for their slowest corner, and CI is timed in each piece of work. The five-output slip is the exception: ``outputs_independent`` is judged at every corner and a fault names a row and not a corner, so its fault runs three ``outputs`` decks; the fault check took 1573 s in the run of ``.ci/run`` on commit a13a80b.
      - The CI time recorded with each change.
    * - R14
      - A command bench's netlist holds only the cells named in its ``cell``, so a ``regulate`` run inside the model bench would stop on the controller's kit cells.
