@@ -26,7 +26,7 @@ EN─┤ bb_osc  ├──────►│ bb_ctrl   ├───────�
 
 The level code sets the rail. Code 00 is the rail of the specification, and every locked bench runs at it.
 
-| `sel1` | `sel0` | Rail level | Comparator trip |
+| `sel1` | `sel0` | Rail level | Comparator trip by design (measured trips in the datasheet) |
 |---|---|---|---|
 | 0 | 0 | 5.0 V | 4.95 V |
 | 0 | 1 | 4.5 V | 4.455 V |
