@@ -14,10 +14,13 @@ XMB3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd
 * Stage 1, enable NAND
 XP1A sp1 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1B n1 n3 sp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 adds gate load to slow the ring
-XP1C n1 en sp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1C n1 en sp1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest size keeps its channel charge from lifting n1 and sp1 above vdd as en rises
 XN1B n1 n3 m1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN1C m1 en sn1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1C m1 en sn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest size keeps its channel charge from pulling m1 below vss as en falls
 XN1A sn1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold m1 while en falls with n3 low
+XC1 m1 vdd m1 vss sky130_fd_pr__nfet_01v8 L=0.2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.5 fF, most of what XN1C lost when it shrank, which keeps the period
 
 * Stage 2
 XP2A sp2 pbias vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
