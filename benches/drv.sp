@@ -22,8 +22,21 @@ X1 sw en load rail vdd 0 bb_drv
 Cload load 0 20p
 Isink load 0 PWL(0 0 1000n 0 1001n 20u 6000n 20u 6001n 0 9000n 0 9001n 20u 10000n 20u 10001n 0)
 
+* Start-up of a second driver, rail from 0 to 5.0 V over 2 us with en, sw and the sink on throughout
+* The sink is kept ideal, because the pull-down's channel and drain junction give it a path, and a sink
+* that fades near vss would hide a load that nothing holds.
+Vvdd2 vsup2 0 {vdd}
+Rvdd2 vsup2 vdd2 1
+Vramp ramp 0 PWL(0 0 100n 0 2100n 5.0)
+Ren2 vdd2 en2 1k
+Rsw2 vdd2 sw2 1k
+X2 sw2 en2 load2 ramp vdd2 0 bb_drv
+Cload2 load2 0 20p
+Isink2 load2 0 20u
+
 .tran 0.2n 10500n
 .save v(load) v(rail) v(sw) v(en) v(vdd) i(Vrail) i(Vvdd) v(x1.gate_a) v(x1.gate_b)
+.save v(load2) v(ramp) i(Vramp)
 
 .control
 run
@@ -90,6 +103,36 @@ if over_a_max < -1 or over_b_max < -1
   quit 1
 end
 
+* Start-up ramp
+* The pull-up conducts once the rail supplies the whole sink current. The load follows from the
+* first point after that where it is within 10% of the rail.
+let i_ramp = -i(Vramp)
+let follow = v(load2) - 0.9 * v(ramp)
+let t_conduct = -1
+let t_follow = -1
+meas tran t_conduct when i_ramp=20u rise=1 td=100n
+if t_conduct < 0
+  echo "error: pull-up does not conduct in the ramp"
+  quit 1
+end
+meas tran t_follow when follow=0 rise=1 td=$&t_conduct
+if t_follow < 0 or t_follow > 2100n
+  echo "error: load does not follow the ramp"
+  quit 1
+end
+let ramp_min = 99
+let ramp_max = -99
+let ramp_conduct = -1
+let ramp_follow = -1
+meas tran ramp_min min v(load2) from=0 to=2100n
+meas tran ramp_max max v(load2) from=0 to=$&t_conduct
+meas tran ramp_conduct find v(ramp) at=$&t_conduct
+meas tran ramp_follow find v(ramp) at=$&t_follow
+if ramp_min > 90 or ramp_max < -90 or ramp_conduct < 0 or ramp_follow < 0
+  echo "error: ramp figures not measured"
+  quit 1
+end
+
 let t_rise_ns = (t90r - t10r) / 1n
 let t_fall_ns = (t10f - t90f) / 1n
 let i_rail_static_on_ua = (i_on - 20u) / 1u
@@ -107,5 +150,13 @@ echo "load_with_en_low = $&load_with_en_low"
 echo "load_after_en_fall = $&load_after_en_fall"
 let nand_over_vdd = max(over_a_max, over_b_max)
 echo "nand_over_vdd = $&nand_over_vdd"
+let ramp_load_under_vss = -ramp_min
+let ramp_load_float = ramp_max
+let ramp_pull_up_rail = ramp_conduct
+let ramp_follow_rail = ramp_follow
+echo "ramp_load_under_vss = $&ramp_load_under_vss"
+echo "ramp_load_float = $&ramp_load_float"
+echo "ramp_pull_up_rail = $&ramp_pull_up_rail"
+echo "ramp_follow_rail = $&ramp_follow_rail"
 .endc
 .end

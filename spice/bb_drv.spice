@@ -10,8 +10,12 @@ XM5 on on_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XM6 on on_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pull-down gate driver on vdd, so the load is held low with no rail
+* Release the pull-down only once the level shifter has set shift, because in a start-up with sw high
+* the pull-up cannot conduct until the rail reaches 1.0 to 1.3 V, and the sink pulled the floating load below vss.
 XM7 pd_gate on vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, slow pull-down turn-on against shoot-through
-XM8 pd_gate on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast pull-down turn-off
+XM27 pd_gate shift vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, only holds pd_gate until shift rises
+XM28 pd_gate shift pd_mid vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd_gate falls in 0.5 ns, before pu_gate
+XM8 pd_mid on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast pull-down turn-off
 
 * Overlap drive for the level shifter inputs
 * Turn each input nfet off slowly and only after the other one is on, because a latch node left floating
@@ -51,6 +55,7 @@ cw_on on vss 3f
 cw_gate_a gate_a vss 2f
 cw_gate_b gate_b vss 2f
 cw_pd_gate pd_gate vss 3f
+cw_pd_mid pd_mid vss 1f
 cw_shift_b shift_b vss 2f
 cw_shift shift vss 3f
 cw_pu_gate pu_gate vss 3f
