@@ -49,18 +49,22 @@ tt: setup ctrl layout
 	signoff sim $(CONFIG) startup --corner tt
 
 # Every sign-off configuration
-# The pump core's configuration runs beside the whole circuit's on two cores, because it is short and the whole
-# circuit's runs fill the machine only part of the time. Each writes its own log, printed when both are done.
-# The whole circuit's run takes half as many cores again as the machine has, because signoff shares the cores
-# among the planted faults, and with eight the three outputs runs of the five-output fault went in two rounds.
-SIGNOFF_CORES := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# The pump core's configuration runs beside the whole circuit's, on one core while the whole circuit's takes the
+# rest, so that no more ngspice runs share the machine than it has cores. Each writes its own log, printed when
+# both are done. With two cores or fewer the two run one after the other, each on every core.
+CORES := $(shell nproc)
 
 signoff: ctrl layout
 	mkdir -p build/logs
-	@echo "signoff: signoff/budboost.toml and signoff/bb_pump.toml side by side, logs in build/logs"
-	signoff run -j 2 signoff/bb_pump.toml > build/logs/signoff_bb_pump.log 2>&1 & pump=$$!; \
-	signoff run -j $(SIGNOFF_CORES) signoff/budboost.toml > build/logs/signoff_budboost.log 2>&1; whole=$$?; \
-	wait $$pump; core=$$?; \
+	@echo "signoff: signoff/budboost.toml and signoff/bb_pump.toml on $(CORES) cores, logs in build/logs"
+	if [ $(CORES) -gt 2 ]; then \
+	  signoff run -j 1 signoff/bb_pump.toml > build/logs/signoff_bb_pump.log 2>&1 & pump=$$!; \
+	  signoff run -j $$(( $(CORES) - 1 )) signoff/budboost.toml > build/logs/signoff_budboost.log 2>&1; whole=$$?; \
+	  wait $$pump; core=$$?; \
+	else \
+	  signoff run -j $(CORES) signoff/bb_pump.toml > build/logs/signoff_bb_pump.log 2>&1; core=$$?; \
+	  signoff run -j $(CORES) signoff/budboost.toml > build/logs/signoff_budboost.log 2>&1; whole=$$?; \
+	fi; \
 	cat build/logs/signoff_budboost.log build/logs/signoff_bb_pump.log; \
 	echo "signoff/budboost.toml exit $$whole, signoff/bb_pump.toml exit $$core"; \
 	test $$whole -eq 0 -a $$core -eq 0

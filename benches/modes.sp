@@ -1,23 +1,22 @@
-* budboost rail levels and code steps, five outputs on
+* budboost code steps between 5.0 and 3.5 V, five outputs on
 .include ../spice/budboost.spice
 .include supplies.sp
 
 * Code times
-* Code 00 until t_down, then 11, 00 again from t_up, 01 from t_4v5 and 10 from t_4v0
-.param t_down=2.2u t_up=5.9u t_4v5=8.6u t_4v0=10.1u t_stop=11.6u
+* Code 00 until t_down, then 11, and 00 again from t_up
+.param t_down=1.8u t_up=6.7u t_stop=9.3u
 
 * Enable low while the supplies ramp, as the datasheet asks, so that every controller flop starts cleared
 ven en_s 0 pwl(0 0 110n 0 111n {vdd})
 ren en_s en 1k
 
 * Level code through the bench's 1 kohm
-vsel1 sel1_s 0 pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0 {t_4v0} 0 {t_4v0+1n} {vdd})
+vsel1 sel1_s 0 pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0)
 rsel1 sel1_s sel1 1k
-vsel0 sel0_s 0 pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0 {t_4v5} 0 {t_4v5+1n} {vdd}
-+ {t_4v0} {vdd} {t_4v0+1n} 0)
+vsel0 sel0_s 0 pwl(0 0 {t_down} 0 {t_down+1n} {vdd} {t_up} {vdd} {t_up+1n} 0)
 rsel0 sel0_s sel0 1k
 
-* Every output on from the start, so every load charges at once when enable rises
+* Every output on from the start, its load held at the rail until en rises
 vsw0 sw0_s 0 pwl(0 0 100n {vdd})
 rsw0 sw0_s sw0 1k
 vsw1 sw1_s 0 pwl(0 0 100n {vdd})
@@ -33,7 +32,7 @@ iload1 load1 0 pwl(0 0 110n 0 111n 20u)
 iload2 load2 0 pwl(0 0 110n 0 111n 20u)
 iload3 load3 0 pwl(0 0 110n 0 111n 20u)
 iload4 load4 0 pwl(0 0 110n 0 111n 20u)
-.include threshold.sp
+.include threshold_on.sp
 
 .tran 0.5n {t_stop} 0 0.5n uic
 

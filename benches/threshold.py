@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/threshold.sp, the initial state of the rail at the comparator threshold."""
+"""Write the initial states of the benches that start the rail at the comparator threshold."""
 
 import os
 
@@ -15,6 +15,9 @@ TAP_UNIT = 8
 SEGMENTS = (("lower", 1.2166, 1), ("seg1", 1.6530, 2), ("seg2", 2.3754, 3))
 
 OUTPUTS = 5
+
+# Codes of the level bench, which takes its code from .param code
+LEVEL_CODES = (1, 2)
 
 
 def rail_start(code):
@@ -35,24 +38,56 @@ def ladder(code):
     return [(name, value / total) for name, value in heights]
 
 
-def rail_lines(title, code=0):
-    start = rail_start(code)
-    values = [(f"v({name})", start * share) for name, share in ladder(code)]
+def pick(values):
+    """A fixed value, or a choice on the deck's code where the value differs between codes."""
+    if len(set(values.values())) == 1:
+        return next(iter(values.values()))
+    codes = sorted(values)
+    text = values[codes[-1]]
+    for code in reversed(codes[:-1]):
+        text = f"code=={code} ? {values[code]} : {text}"
+    return "{" + text + "}"
+
+
+def initial_state(codes, loads_on):
+    """.ic lines of the rail, the ladder, the pump and the drivers for one code or a choice of codes.
+
+    Every driver starts off with its pull-up gate at the rail, because en is low while the supplies ramp. The
+    loads of the outputs that the bench turns on start at the rail, so that they need little charge when en rises.
+    """
+    starts = {code: f"{rail_start(code)}" for code in codes}
+    rail = pick(starts)
+    shares = [dict(ladder(code)) for code in codes]
+    nodes = [(name, pick({code: f"{share[name] * rail_start(code):.4f}" for code, share in zip(codes, shares)}))
+             for name, _ in ladder(codes[0])]
     lines = [
-        f"* {title}",
-        "* Written by benches/threshold.py",
-        "",
-        f"* Set the rail just under the trip of code {code:02b}, and the divider ladder and the tap to their shares",
-        f".ic v(rail)={start}",
+        f".ic v(rail)={rail}",
     ]
-    for start in range(0, len(values), 4):
-        lines.append(".ic " + " ".join(f"{name}={value:.4f}" for name, value in values[start:start + 4]))
+    group = 4 if len(codes) == 1 else 2
+    for first in range(0, len(nodes), group):
+        lines.append(".ic " + " ".join(f"v({name})={value}" for name, value in nodes[first:first + group]))
     lines += [
         "",
         "* Set the pump nodes near their stopped state, before phase B rises with the supplies",
         ".ic v(xdut.xpump.n1)={vddh-0.35} v(xdut.xpump.n2)={vddh-0.85} v(xdut.xpump.n3)={vddh+0.6}",
+        "",
+        "* Set every driver off, with its pull-up gate at the rail",
+        "* From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.",
     ]
+    for output in range(OUTPUTS):
+        lines.append(f".ic v(xdut.xdrv{output}.shift_b)={rail} v(xdut.xdrv{output}.pu_gate)={rail}")
+    if loads_on:
+        lines += [
+            "",
+            "* Start the loads of the outputs that are on at the rail",
+            "* Their drivers pull them down only while en is low, so little of their charge comes from the rail.",
+            ".ic " + " ".join(f"v(load{output})={rail}" for output in range(OUTPUTS)),
+        ]
     return lines
+
+
+def header(title, what):
+    return [f"* {title}", "* Written by benches/threshold.py", "", what]
 
 
 def write(name, lines):
@@ -63,16 +98,20 @@ def write(name, lines):
 
 
 def main():
-    # Every driver off, because en is low while the supplies ramp and every output is off until it rises
-    lines = rail_lines("budboost rail at the comparator threshold")
-    lines += [
-        "",
-        "* Set every driver off, with its pull-up gate at the rail",
-        "* From 0 V the pull-ups would charge the off loads from the reservoir while the supplies ramp.",
-    ]
-    for output in range(OUTPUTS):
-        lines.append(f".ic v(xdut.xdrv{output}.shift_b)={rail_start(0)} v(xdut.xdrv{output}.pu_gate)={rail_start(0)}")
-    write("threshold.sp", lines)
+    # Every load at 0 V, for the benches whose outputs switch on during the run
+    write("threshold.sp", header("budboost rail at the comparator threshold",
+                                 "* Set the rail just under the trip of code 00, and the divider ladder and the tap "
+                                 "to their shares") + initial_state((0,), loads_on=False))
+
+    # Every load at the rail, for the benches that hold all five outputs on from the start
+    write("threshold_on.sp", header("budboost rail at the comparator threshold, five outputs on",
+                                    "* Set the rail just under the trip of code 00, and the divider ladder and the "
+                                    "tap to their shares") + initial_state((0,), loads_on=True))
+
+    # The level bench at the code of its .param code
+    write("threshold_level.sp", header("budboost rail at the threshold of the level bench's code, five outputs on",
+                                       "* Set the rail just under the trip of the code, and the divider ladder and "
+                                       "the tap to their shares at that code") + initial_state(LEVEL_CODES, True))
 
 
 if __name__ == "__main__":

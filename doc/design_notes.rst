@@ -230,3 +230,13 @@ Plot script that did not compile
 --------------------------------
 
 ``make plots`` stopped at once with a syntax error in ``doc/plots.py``: the title of the modes plot held a line break inside a one-line string, written when the modes plot was added, and no test imported the script, so ``make test`` passed. The title now uses ``\n``, and ``tests/test_plots.py`` loads the script, checks that every missing run fails with the command that makes it, and draws the record plot from a written record.
+
+Enable gate kicking its inner node below vss
+--------------------------------------------
+
+With five outputs on and ``en`` falling after 0.5 us of regulation (a run outside CI of the review of the five outputs), the node ``m1`` between the two series nMOS of the oscillator's enable NAND fell 0.325 V below vss at ss_cold and 0.283 V at tt, over the 0.3 V junction limit. When ``en`` falls while ``n3`` is low, both series devices are off and nothing holds ``m1``, so the channel charge and gate overlap of the ``en`` nMOS pull it down. The ``osc_kick`` bench lets ``en`` fall at 2 ns steps across a whole ring period and prints ``enable_kick_mv``, the furthest any inner node of ``bb_osc`` goes past either rail. With the old enable gate it gave 273 to 332 mV at tt, ss_cold, ff_hot, ss_cold with VDD 1.98 V and ff_hot with VDD 1.62 V, and it also showed ``n1`` lifted 160 to 200 mV above VDD as ``en`` rises. Both ``en`` devices are now of the smallest size, and a MOS capacitor of about 1.5 fF from ``m1`` to vdd holds the node and gives back the charge sharing that the smaller nMOS lost. The same conditions now give 113 to 129 mV, with the period within 1% of its old value. Moving the ``en`` nMOS next to vss also cured the kick, but slowed the ring by 7% at ss_cold, because that device's channel takes part of the charge of ``n1`` on each falling edge. A pMOS that held ``m1`` to vdd left it at -114 mV and lifted ``n3`` 0.17 to 0.20 V above VDD.
+
+Driver load below vss at a low rail
+-----------------------------------
+
+In a start-up with an output commanded on, ``on`` released the pull-down of ``bb_drv`` at once, but the level shifter could not turn the pull-up on until the rail reached 1.0 to 1.3 V. The ``drv`` bench now ramps a second driver's rail from 0 to 5.0 V in 2 us with ``en``, ``sw`` and the 20 uA sink on from the start, and in that run the sink held the floating load 0.50 to 0.71 V below vss through the pull-down's channel and drain junction at tt, ss_cold and ff_hot. The sink stays an ideal source there, because one that fades near vss would hide a load that nothing holds. The pull-down gate is now a NAND of ``on`` and the shifted state ``shift``, built from g5v0d10v5 devices where the gate sees the rail, so the pull-down lets go only once the shifter has turned the pull-up on. The load now stays within 14 mV of vss through the ramp, and rise, fall, cycle charge and static currents are within 0.2% of before. With a 5.5 V rail the ``drv`` bench shows ``shift`` 40 mV above the rail as ``sw`` falls, which puts 5.52 V across the gate of the predriver's nMOS, as before the change, and 5.53 V across the new devices; the whole-circuit runs, whose rail stays under 5.2 V, keep every device under 5.5 V.

@@ -30,10 +30,14 @@ class PlotError(Exception):
     pass
 
 
+# Benches that run their transistors inside a command, in a folder of their own
+COMMAND_RUNS = {"startup": "startup"}
+
+
 def load_run(runs, bench, corner):
     """Vectors of one whole-circuit run, and the folder that names it."""
     folder = os.path.normpath(os.path.join(runs, f"{bench}_{corner}"))
-    raw = os.path.join(folder, "spec", bench, corner, "run.raw")
+    raw = os.path.join(folder, "spec", bench, corner, COMMAND_RUNS.get(bench, ""), "run.raw")
     if not os.path.isfile(raw):
         raise PlotError(f"missing run {raw} (make it with signoff sim signoff/budboost.toml {bench} "
                         f"--corner {corner} --out {folder})")
@@ -95,21 +99,39 @@ def save(fig, path):
     plt.close(fig)
 
 
+def read_compare(folder, corner):
+    """Model and transistor rails against the time since en, as the startup bench wrote them."""
+    path = os.path.join(folder, "spec", "startup", corner, "compare.txt")
+    if not os.path.isfile(path):
+        raise PlotError(f"missing {path}, which the startup bench writes")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: garbled ({error})") from None
+    if table.shape[0] < 3 or table.shape[1] != 3:
+        raise PlotError(f"{path}: short or garbled")
+    return table[:, 0], table[:, 1]
+
+
 def plot_startup(runs, out):
     vectors, folder, raw = load_run(runs, "startup", "tt")
-    time, rail, pgood, pump_clk, vdd = pick(vectors, raw, "time", "v(rail)", "v(pgood)", "v(xdut.pump_clk)",
-                                            "v(vdd)")
+    time, rail, load, en, pgood, pump_clk, vdd = pick(vectors, raw, "time", "v(rail)", "v(load0)", "v(en)",
+                                                      "v(pgood)", "v(xdut.pump_clk)", "v(vdd)")
     window(time, time[0], time[-1], raw)
+    after_en, model_rail = read_compare(folder, "tt")
+    t_en = measure.first_crossing(time, en, 0.5 * float(np.max(en)), True, what="en")
     us = time * 1e6
 
-    # Draw the rail against its lower limit
+    # Draw the rail, the model's rail from the same start and output 0's load against the lower limit
     fig, (top, strip) = figure(2, [3, 1])
     top.plot(us, rail, color=COLORS["rail"], linewidth=1.0, label="rail")
+    top.plot((t_en + after_en) * 1e6, model_rail, color="0.3", linewidth=0.8, linestyle="--", label="model rail")
+    top.plot(us, load, color=COLORS["load"], linewidth=0.8, label="load0")
     top.axhline(measure.RAIL_MIN, color=COLORS["limit"], linestyle="--", linewidth=0.8,
                 label=f"{measure.RAIL_MIN:.2f} V")
     top.set_ylabel("V")
     top.set_ylim(bottom=0)
-    top.legend(loc="lower right", frameon=False)
+    top.legend(loc="lower right", frameon=False, fontsize=8, ncol=2)
     top.set_title(title("startup", "tt", folder), fontsize=10)
     tidy(top)
 
@@ -245,9 +267,10 @@ def plot_modes(runs, out):
         raise PlotError(f"{raw}: {error}") from None
     us = time * 1e6
 
-    # Draw the rail with every level and its 5% band
+    # Draw the rail with both levels and their 5% bands
     fig, (top, strip) = figure(2, [3, 2])
-    for code, level in measure.LEVELS.items():
+    for code in (0b00, 0b11):
+        level = measure.LEVELS[code]
         top.axhspan(0.95 * level, 1.05 * level, color=COLORS["band"], alpha=0.08, linewidth=0)
         top.axhline(level, color=COLORS["band"], linewidth=0.6, linestyle="--")
         top.text(us[-1], level, f" {code:02b}", va="center", fontsize=7)

@@ -22,15 +22,18 @@ LOAD_CURRENT = 20e-6
 SINK_KNEE = 0.05
 OUTPUTS = 5
 
-# Transistor start-up into regulation, model/startup.sp
-START_EN = 200e-9
-START_STOP = 8e-6
+# Transistor start-up into regulation, benches/startup.sp, and the model from the same start
 MODEL_EN_NS = 50.1
 COMPARE_STEP = 0.5e-6
 
-# Record of 1 ms from the passive rail, every output toggling at 10 kHz from 20 us, each 20 us after the one before
-RECORD = {"LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 20e3, "SW_HALF_NS": 50e3, "SW_STAGGER_NS": 20e3,
-          "SW_OUTPUTS": OUTPUTS, "STOP_NS": 1e6, "DUMP_NS": 20.0}
+# Model alone from a fixed rail, output 0 on, for its mean rail over whole skip periods
+FIXED_START = 4.5
+FIXED = {"RAIL_START": FIXED_START, "LOAD_START": FIXED_START, "EN_NS": MODEL_EN_NS, "SW_NS": 0.0, "SW_OUTPUTS": 1,
+         "STOP_NS": 12e3}
+
+# Record of 1 ms from an empty rail, every output toggling at 10 kHz from 20 us, each 20 us after the one before
+RECORD = {"RAIL_START": 0.0, "LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 20e3, "SW_HALF_NS": 50e3,
+          "SW_STAGGER_NS": 20e3, "SW_OUTPUTS": OUTPUTS, "STOP_NS": 1e6, "DUMP_NS": 20.0}
 RECORD_SETTLE = 10e-6
 RECORD_AFTER = 20e-6
 
@@ -185,25 +188,15 @@ def sink_fit(points):
     return 1 / conductance, error
 
 
-def start_deck(header, netlist, stop):
-    return make_deck(os.path.join(ROOT, "model", "startup.sp"), header, netlist,
-                     {"t_en": START_EN, "tstop": stop, "i_load": LOAD_CURRENT, "sink_knee": SINK_KNEE})
-
-
-def passive_rail(work, header, netlist, delay):
-    """Rail of the transistors, charged through D1 to D4 alone, at the first pump edge after en."""
-    folder = os.path.join(work, "passive")
-
-    # Run 5 ns past the edge, because the stop time is printed to six digits and may round below it
-    run_spice("passive rail", start_deck(header, netlist, START_EN + delay + 5e-9), folder, [])
-    vectors = stress.read_raw(os.path.join(folder, "run.raw"))
-    if "v(rail)" not in vectors:
-        raise RunError("passive rail: run has no v(rail)")
-    return measure.value_at(np.asarray(vectors["time"]), np.asarray(vectors["v(rail)"]), START_EN + delay)
+def first_pump_rail(run):
+    """Rail of the transistors at the first pump edge after en, which the model takes as its start."""
+    t_en = measure.first_crossing(run.time, run.en, run.logic, True, what="en")
+    edge = measure.first_crossing(run.time, run.pump_clk, run.logic, True, after=t_en, what="pump clock")
+    return measure.value_at(run.time, run.rail, edge)
 
 
 def block_parameters(work, header, netlist):
-    """Model parameters from block runs at this corner, and the pump's two points."""
+    """Model parameters from block runs at this corner, one ngspice run at a time, and the pump's two points."""
     osc = run_spice("oscillator", make_deck(os.path.join(ROOT, "benches", "osc.sp"), header, netlist),
                     os.path.join(work, "osc"), ["period_ns", "duty_pct", "t_first_ns", "i_vref_ua"])
     period = osc["period_ns"] * 1e-9
@@ -235,8 +228,6 @@ def block_parameters(work, header, netlist):
     rail = run_spice("rail", make_deck(os.path.join(ROOT, "model", "rail.sp"), header, netlist),
                      os.path.join(work, "rail"), ["c_rail_pf", "r_rail_mohm"])
 
-    # Passive level at the first pump edge, which comes at the third clock rise after en
-    first_edge = (osc["t_first_ns"] + 2 * osc["period_ns"]) * 1e-9
     parameters = {
         "PERIOD_NS": osc["period_ns"],
         "PUMP_VOC": voc,
@@ -250,7 +241,6 @@ def block_parameters(work, header, netlist):
         "SINK_KNEE": SINK_KNEE,
         "RISE_NS": driver["t_rise_ns"],
         "FALL_NS": driver["t_fall_ns"],
-        "RAIL_START": passive_rail(work, header, netlist, first_edge),
     }
     points = {name: pump[name] for name in ("pump_v_light", "pump_i_light_ua", "pump_v_heavy", "pump_i_heavy_ua")}
     for code in CODES:
@@ -469,7 +459,6 @@ def print_parameters(parameters, points):
             print(f"{name} = {value:.6g}")
     print(f"pump_voc = {parameters['PUMP_VOC']:.6g}")
     print(f"pump_rout_kohm = {parameters['PUMP_ROUT'] / 1e3:.6g}")
-    print(f"rail_passive = {parameters['RAIL_START']:.6g}")
     print(f"trip = {parameters['TRIP']:.6g}")
     for code in CODES[1:]:
         print(f"trip_{code:02b} = {parameters[f'TRIP{code}']:.6g}")
@@ -513,10 +502,81 @@ def main_record(work, header, netlist):
     return 0
 
 
+def kit_root():
+    return os.path.realpath(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def main_model(work, header, netlist):
+    """Model alone from a fixed rail, with parameters from block runs at this corner."""
+    try:
+        parameters, points = block_parameters(work, header, netlist)
+        record = run_model(os.path.join(work, "model"), parameters, FIXED, os.path.join(work, "model", "fixed.txt"))
+        model = model_settling(record)
+    except (RunError, measure.MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print_parameters(parameters, points)
+    print(f"rail_start = {FIXED_START:.6g}")
+    print(f"rail_mean = {model['rail_mean']:.6g}")
+    print(f"ripple_pp = {model['ripple_pp']:.6g}")
+    print(f"skip_periods = {model['skip_periods']}")
+    return 0
+
+
+def main_startup(work, header, netlist):
+    """Transistor start-up into regulation, then the block runs and the model from the same start."""
+    try:
+        # Transistors from zero, pump extracted
+        folder = os.path.join(work, "startup")
+        deck = os.path.join(folder, "run.sp")
+        run_spice("start-up", make_deck(os.path.join(ROOT, "benches", "startup.sp"), header, netlist), folder, [])
+        vectors = stress.read_raw(os.path.join(folder, "run.raw"))
+        figures = measure.measure_run("startup", vectors)
+        count, worst = stress.deck_stress(deck, vectors, kit_root())
+        junctions = stress.deck_junctions(deck, vectors, kit_root())
+        transistors, run = transistor_settling(vectors)
+        rail_start = first_pump_rail(run)
+        del vectors
+
+        # Model parameters and the model's run, from the transistors' rail at their first pump edge
+        parameters, points = block_parameters(work, header, netlist)
+        conditions = {"RAIL_START": rail_start, "LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 0.0,
+                      "SW_OUTPUTS": 1, "STOP_NS": MODEL_EN_NS + (run.time[-1] - transistors["t_en"]) * 1e9}
+        record = run_model(os.path.join(work, "model"), parameters, conditions,
+                           os.path.join(work, "model", "startup.txt"))
+        model = model_settling(record)
+        compare_rails(record, model, run, transistors, os.path.join(work, "compare.txt"))
+        result = errors(model, transistors)
+    except (RunError, measure.MeasureError, stress.StressError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+
+    # Report
+    print("measure startup: figures from startup/run.raw")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    stress.report(count, worst)
+    stress.report_junctions(*junctions)
+    print_parameters(parameters, points)
+    print(f"rail_first_edge = {rail_start:.6g}")
+    for prefix, values in (("model_", model), ("", transistors)):
+        if prefix:
+            print(f"{prefix}t_rail_us = {values['t_rail'] * 1e6:.6g}")
+        print(f"{prefix}rail_mean = {values['rail_mean']:.6g}")
+        print(f"{prefix}ripple_pp = {values['ripple_pp']:.6g}")
+        print(f"{prefix}skip_periods = {values['skip_periods']}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model start-up and mean rail against the transistors' at one corner")
+    parser = argparse.ArgumentParser(description="budboost model from block runs at one corner")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
-    parser.add_argument("--record", action="store_true", help="run the 1 ms record at 10 kHz instead")
+    what = parser.add_mutually_exclusive_group()
+    what.add_argument("--startup", action="store_true",
+                      help="run the transistors' start-up into regulation and compare the model with it")
+    what.add_argument("--record", action="store_true", help="run the 1 ms record at 10 kHz")
     args = parser.parse_args(argv)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -526,45 +586,9 @@ def main(argv=None):
     work = os.path.abspath(args.dir)
     if args.record:
         return main_record(work, header, netlist)
-
-    startup = None
-    try:
-        # Start the transistor run, which takes longest
-        startup_folder = os.path.join(work, "startup")
-        startup = start_spice("start-up", start_deck(header, netlist, START_STOP), startup_folder)
-
-        # Model parameters and the model's run, over the same time after en
-        parameters, points = block_parameters(work, header, netlist)
-        conditions = {"LOAD_START": 0.0, "EN_NS": MODEL_EN_NS, "SW_NS": 0.0, "SW_OUTPUTS": 1,
-                      "STOP_NS": MODEL_EN_NS + (START_STOP - START_EN) * 1e9}
-        record = run_model(os.path.join(work, "model"), parameters, conditions,
-                           os.path.join(work, "model", "startup.txt"))
-        model = model_settling(record)
-
-        # Transistors, pump extracted
-        finish_spice("start-up", startup, startup_folder, [])
-        transistors, run = transistor_settling(stress.read_raw(os.path.join(startup_folder, "run.raw")))
-        compare_rails(record, model, run, transistors, os.path.join(work, "compare.txt"))
-        result = errors(model, transistors)
-    except (RunError, measure.MeasureError, stress.StressError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    finally:
-        # Stop the transistor run when a block run failed before it ended
-        if startup is not None and startup.poll() is None:
-            startup.kill()
-            startup.wait()
-
-    # Report
-    print_parameters(parameters, points)
-    for prefix, figures in (("model_", model), ("", transistors)):
-        print(f"{prefix}t_rail_us = {figures['t_rail'] * 1e6:.6g}")
-        print(f"{prefix}rail_mean = {figures['rail_mean']:.6g}")
-        print(f"{prefix}ripple_pp = {figures['ripple_pp']:.6g}")
-        print(f"{prefix}skip_periods = {figures['skip_periods']}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if args.startup:
+        return main_startup(work, header, netlist)
+    return main_model(work, header, netlist)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import measure
+import replay
 from conftest import write_raw
 
 STEP = 1e-9
@@ -62,6 +63,26 @@ def controller(vectors, release=RELEASE):
     vectors.update({"v(xdut.xctrl.release_meta)": meta, "v(xdut.xctrl.release_sync)": sync,
                     "v(xdut.xctrl.below_sample)": sample, "v(pgood)": pgood, "v(xdut.pump_clk)": clock * gate,
                     "v(xdut.discharge)": np.zeros_like(time)})
+    return vectors
+
+
+def replayed(vectors):
+    """Vectors with all 16 flops as the replay of bb_ctrl makes them, and the gated clock that follows them.
+
+    The level code is held at 00 where the vectors have none.
+    """
+    time = vectors["time"]
+    vectors = dict(vectors)
+    for name in ("v(sel0)", "v(sel1)"):
+        vectors.setdefault(name, np.zeros_like(time))
+    vectors = replay.ideal_vectors(vectors, delay=FLOP_DELAY)
+    rises = np.arange(0.0, time[-1], CLOCK_PERIOD)
+    enabled = (np.interp(rises - FLOP_DELAY / 2, time, vectors["v(xdut.xctrl.below_sample)"]) > LOGIC / 2) & \
+        (np.interp(rises - FLOP_DELAY / 2, time, vectors["v(xdut.xctrl.release_sync)"]) > LOGIC / 2)
+    index = np.searchsorted(rises - FLOP_DELAY, time, side="right") - 1
+    gate = np.where(index >= 0, enabled[np.clip(index, 0, None)], False)
+    clock = np.interp(time - FLOP_DELAY / 2, time, vectors["v(xdut.clk)"])
+    vectors["v(xdut.pump_clk)"] = clock * gate
     return vectors
 
 
@@ -412,7 +433,7 @@ def test_garbled_raw_fails(tmp_path):
 
 
 def test_command_line_known_answer(tmp_path, capsys):
-    vectors = regulate_vectors(0.3e-6)
+    vectors = replayed(regulate_vectors(0.3e-6))
     vectors["v(vddh)"] = np.full_like(vectors["time"], VDDH)
     write_raw(tmp_path / "run.raw", vectors)
     (tmp_path / "run.sp").write_text("* deck\nxm1 rail v(en) 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n".replace("v(en)", "en"))
@@ -609,7 +630,7 @@ def test_outputs_garbled_raw_fails(tmp_path):
 
 
 def test_outputs_command_line(tmp_path, capsys):
-    vectors = outputs_vectors()
+    vectors = replayed(outputs_vectors())
     vectors["v(vddh)"] = np.full_like(vectors["time"], VDDH)
     write_raw(tmp_path / "run.raw", vectors)
     (tmp_path / "run.sp").write_text("* deck\nxm1 rail en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
@@ -622,44 +643,25 @@ def test_outputs_command_line(tmp_path, capsys):
 
 
 # Rail levels and code steps
-# Codes 00, 11, 00, 01 and 10 from 0, 1.5, 5, 7 and 8.5 us, as in benches/modes.sp
-CODES = ((0.0, 0b00), (1.5e-6, 0b11), (5.0e-6, 0b00), (7.0e-6, 0b01), (8.5e-6, 0b10))
+# Codes 00, 11 and 00 from 0, 2 and 5.5 us, the sequence of benches/modes.sp
+CODES = ((0.0, 0b00), (2.0e-6, 0b11), (5.5e-6, 0b00))
 LEVEL = {0b00: 5.0, 0b01: 4.5, 0b10: 4.0, 0b11: 3.5}
 # Each level's mean offset in %, its ripple in V, and the ramp time to it from the level before
 LEVEL_SHAPE = {0b00: (0.4, 0.08, 1.2e-6), 0b11: (1.0, 0.12, 1.0e-6), 0b01: (-0.5, 0.10, 0.5e-6),
                0b10: (2.0, 0.14, 0.5e-6)}
+# Rail sink pulses after the step down, as (start, stop)
+SINK = ((2.0e-6, 2.6e-6), (3.05e-6, 3.1e-6))
 
 
-def code_flops(vectors):
-    """Code synchroniser on the rising edges and its applied copy on the falling edges, 1 ns after each."""
-    time = vectors["time"]
-    rises = np.arange(0.0, time[-1], CLOCK_PERIOD)
-    falls = rises + CLOCK_PERIOD / 2
-
-    def held(edges, values):
-        index = np.searchsorted(edges + FLOP_DELAY, time, side="right") - 1
-        return np.where(index >= 0, values[np.clip(index, 0, None)], 0.0)
-
-    for bit in (0, 1):
-        sel = np.interp(rises - FLOP_DELAY / 2, time, vectors[f"v(sel{bit})"])
-        meta = np.concatenate(([0.0], sel[:-1]))
-        sync = np.concatenate(([0.0], meta[:-1]))
-        vectors[f"v(xdut.xctrl.code_meta{bit})"] = held(rises, meta)
-        vectors[f"v(xdut.xctrl.code_sync{bit})"] = held(rises, sync)
-        applied = np.interp(falls - FLOP_DELAY / 2, time, vectors[f"v(xdut.xctrl.code_sync{bit})"])
-        vectors[f"v(xdut.xctrl.code_applied{bit})"] = held(falls, applied)
-    vectors["v(xdut.discharge)"] = np.zeros_like(time)
-    return vectors
-
-
-def modes_vectors(codes=CODES, shape=None):
+def level_vectors(codes=CODES, shape=None, sink=SINK, stop=8e-6):
+    """Rail that ramps to each code's level and then bursts every 0.5 us, with the rail sink's pulses."""
     shape = shape or LEVEL_SHAPE
-    time, clock = base(10e-6)
+    time, clock = base(stop)
     rail = np.full_like(time, 5.0)
     below = np.zeros_like(time)
     sel0 = np.zeros_like(time)
     sel1 = np.zeros_like(time)
-    previous = 5.0 * (1 + shape[0b00][0] / 100)
+    previous = LEVEL[codes[0][1]] * (1 + shape[codes[0][1]][0] / 100)
     ends = [start for start, _ in codes[1:]] + [time[-1] + STEP]
     for (start, code), end in zip(codes, ends):
         offset, ripple, ramp = shape[code]
@@ -681,36 +683,64 @@ def modes_vectors(codes=CODES, shape=None):
         rail = np.where(settled, teeth, rail)
         below = np.where(settled, bursts, below)
         previous = centre
+    discharge = np.zeros_like(time)
+    for first, last in sink:
+        discharge = np.where((time >= first) & (time < last), LOGIC, discharge)
     vectors = {"time": time, "v(rail)": rail, "v(en)": np.full_like(time, LOGIC), "v(xdut.below)": below,
                "v(xdut.clk)": clock, "v(vdd)": supply(time), "v(sel0)": sel0, "v(sel1)": sel1}
-    return code_flops(controller(vectors, release=50e-9))
+    vectors = controller(vectors, release=50e-9)
+    vectors["v(xdut.discharge)"] = discharge
+    return vectors
+
+
+def modes_vectors(**keywords):
+    return level_vectors(**keywords)
 
 
 def test_modes_known_answers():
     figures = measure.measure("modes", modes_vectors())
     print(figures)
-    for code, name in ((0b00, "5v0"), (0b11, "3v5"), (0b01, "4v5"), (0b10, "4v0")):
+    for code, name in ((0b00, "5v0"), (0b11, "3v5")):
         offset, ripple, _ = LEVEL_SHAPE[code]
         assert figures[f"mean_pct_{name}"] == pytest.approx(offset, abs=0.01)
         assert figures[f"ripple_{name}"] == pytest.approx(ripple, abs=2e-3)
     # Linear ramps from 5.02 to 3.535 V in 1 us and back in 1.2 us, into the 5% bands
     assert figures["t_down"] == pytest.approx((5.02 - 3.675) / (5.02 - 3.535), abs=2e-3)
     assert figures["t_up"] == pytest.approx((4.75 - 3.535) / (5.02 - 3.535) * 1.2, abs=2e-3)
-    assert figures["code_steps"] == 4
+    # The 3.5 V window starts at the sink's last pulse, 1.1 us after the step, so it holds the trips from 3.2 us
+    assert figures["periods_3v5"] == 4
+
+
+def test_modes_window_starts_after_the_last_sink_pulse():
+    early = measure.measure("modes", modes_vectors(sink=((2.0e-6, 2.6e-6),)))
+    late = measure.measure("modes", modes_vectors(sink=((2.0e-6, 2.6e-6), (4.05e-6, 4.1e-6))))
+    print(early, late)
+    assert early["periods_3v5"] == 4
+    assert late["periods_3v5"] == 2
+
+
+def test_modes_sink_running_at_the_step_fails():
+    with pytest.raises(measure.MeasureError, match="sink still runs"):
+        measure.measure("modes", modes_vectors(sink=((2.0e-6, 2.6e-6), (5.4e-6, 5.6e-6))))
+
+
+def test_modes_one_period_after_the_sink_fails():
+    with pytest.raises(measure.MeasureError, match="1 whole skip period .* 2 are needed"):
+        measure.measure("modes", modes_vectors(sink=((2.0e-6, 2.6e-6), (4.55e-6, 4.6e-6))))
 
 
 @pytest.mark.parametrize("late", [False, True])
 def test_modes_settle_takes_the_last_exit(late):
     vectors = modes_vectors()
     time = vectors["time"]
-    # A 10 ns spike out of the 3.5 V band, 0.5 or 2.5 us after the step
-    when = 1.5e-6 + (2.5e-6 if late else 0.5e-6)
+    # A 10 ns spike out of the 3.5 V band, 0.5 or 2.0 us after the step
+    when = 2.0e-6 + (2.0e-6 if late else 0.5e-6)
     spike = np.clip(1 - np.abs(time - when) / 5e-9, 0.0, None)
     vectors["v(rail)"] = vectors["v(rail)"] + 0.5 * spike
     figures = measure.measure("modes", vectors)
     print(late, figures)
     if late:
-        assert figures["t_down"] == pytest.approx(2.5, abs=0.01)
+        assert figures["t_down"] == pytest.approx(2.0, abs=0.01)
     else:
         assert figures["t_down"] == pytest.approx((5.02 - 3.675) / (5.02 - 3.535), abs=2e-3)
 
@@ -722,25 +752,39 @@ def test_modes_level_never_reached_fails():
         measure.measure("modes", modes_vectors(shape=shape))
 
 
-def test_modes_window_without_whole_period_fails():
-    codes = CODES[:3] + ((7.0e-6, 0b01), (7.8e-6, 0b10))
-    with pytest.raises(measure.MeasureError, match="code 01"):
+@pytest.mark.parametrize("codes", [
+    ((0.0, 0b00), (2.0e-6, 0b01), (5.5e-6, 0b00)),
+    ((0.0, 0b00), (2.0e-6, 0b11)),
+    ((0.0, 0b00), (2.0e-6, 0b11), (5.5e-6, 0b00), (7.0e-6, 0b11)),
+])
+def test_modes_other_sequences_fail(codes):
+    with pytest.raises(measure.MeasureError, match="step to 11 and step back to 00"):
         measure.measure("modes", modes_vectors(codes=codes))
 
 
-def test_modes_without_the_down_step_fails():
-    codes = ((0.0, 0b00), (1.5e-6, 0b01), (5.0e-6, 0b11), (7.0e-6, 0b10), (8.5e-6, 0b00))
-    with pytest.raises(measure.MeasureError, match="step from 00 to 11"):
-        measure.measure("modes", modes_vectors(codes=codes))
+@pytest.mark.parametrize("code, name", [(0b01, "4v5"), (0b10, "4v0")])
+def test_level_known_answers(code, name):
+    vectors = level_vectors(codes=((0.0, code),), sink=((0.2e-6, 0.3e-6), (0.8e-6, 0.85e-6)), stop=3e-6)
+    figures = measure.measure("level", vectors)
+    print(figures)
+    offset, ripple, _ = LEVEL_SHAPE[code]
+    assert figures["code"] == code
+    assert figures[f"mean_pct_{name}"] == pytest.approx(offset, abs=0.01)
+    assert figures[f"ripple_{name}"] == pytest.approx(ripple, abs=2e-3)
+    # Trips at 1.3, 1.8 and 2.3 us after the sink's last pulse at 0.85 us; 2.8 us is the last
+    assert figures[f"periods_{name}"] == 3
 
 
-def test_modes_code_flop_flip_voids_the_run():
-    vectors = modes_vectors()
-    time = vectors["time"]
-    glitch = (time > 3.012e-6) & (time < 3.02e-6)
-    vectors["v(xdut.xctrl.code_sync0)"] = np.where(glitch, 0.0, vectors["v(xdut.xctrl.code_sync0)"])
-    with pytest.raises(measure.MeasureError, match="code_sync0 changed away from its clock edge"):
-        measure.measure("modes", vectors)
+def test_level_code_change_fails():
+    vectors = level_vectors(codes=((0.0, 0b01), (1.5e-6, 0b10)), sink=(), stop=3e-6)
+    with pytest.raises(measure.MeasureError, match="code changes"):
+        measure.measure("level", vectors)
+
+
+def test_level_sink_too_late_fails():
+    vectors = level_vectors(codes=((0.0, 0b01),), sink=((2.0e-6, 2.1e-6),), stop=3e-6)
+    with pytest.raises(measure.MeasureError, match="2 are needed"):
+        measure.measure("level", vectors)
 
 
 @pytest.mark.parametrize("name", ["v(sel1)", "v(xdut.discharge)"])
@@ -749,3 +793,99 @@ def test_modes_missing_vector_fails(name):
     del vectors[name]
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.measure("modes", vectors)
+
+
+# Controller replay in the command line
+@pytest.mark.parametrize("bench, vectors", [
+    ("regulate", lambda: regulate_vectors(0.3e-6)),
+    ("modes", lambda: modes_vectors()),
+])
+def test_replayed_run_passes(bench, vectors):
+    vectors = replayed(vectors())
+    assert measure.measure_run(bench, vectors) == measure.measure(bench, vectors)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.xctrl.settle_count3)", "v(xdut.xctrl.code_meta1)"])
+def test_flop_flip_voids_the_run(name):
+    vectors = replayed(regulate_vectors(0.3e-6))
+    vectors = changed(vectors, name, 2.41e-6, 2.43e-6, LOGIC)
+    with pytest.raises(measure.MeasureError, match=r"controller flop faults .*" + name[13:-1]):
+        measure.measure_run("regulate", vectors)
+
+
+def test_flop_flip_in_the_last_window_voids_the_run():
+    vectors = replayed(regulate_vectors(0.3e-6))
+    # Stop 15 ns after the last falling edge, with a flip 8 ns after it
+    kept = vectors["time"] <= 5.99e-6
+    vectors = {name: np.asarray(values)[kept] for name, values in vectors.items()}
+    vectors = changed(vectors, "v(xdut.xctrl.code_applied0)", 5.983e-6, 7e-6, LOGIC)
+    with pytest.raises(measure.MeasureError, match="code_applied0 .* 1 where the replay gives 0 at the end of the run"):
+        measure.measure_run("regulate", vectors)
+
+
+def test_replay_without_a_flop_vector_fails():
+    vectors = replayed(regulate_vectors(0.3e-6))
+    del vectors["v(xdut.xctrl.settle_count4)"]
+    with pytest.raises(measure.MeasureError, match=r"settle_count4\) is missing"):
+        measure.measure_run("regulate", vectors)
+
+
+# Staggered commands and an enable-off window
+EN_OFF, EN_ON = 1.1e-6, 1.6e-6
+STAGGER = {0: (0.2e-6, None), 1: (0.35e-6, 0.95e-6), 2: (0.5e-6, None), 3: (0.65e-6, None), 4: (0.8e-6, None)}
+
+
+def enable_vectors(follows=None):
+    """Outputs switched on 150 ns apart, output 1 off again, and en low from 1.1 to 1.6 us.
+
+    Each load follows its own command, or the command of the output that follows names, while en is high.
+    """
+    time, clock = base(2.2e-6)
+    en = np.where((time >= 0.11e-6) & ((time < EN_OFF) | (time >= EN_ON)), LOGIC, 0.0)
+    rail, below = sawtooth(time, 0.1e-6, 0.5e-6, 4.95, 5.05, 0.1e-6)
+    vectors = {"time": time, "v(rail)": rail, "v(en)": en, "v(xdut.below)": below, "v(xdut.clk)": clock,
+               "v(vdd)": supply(time)}
+    follows = follows or {}
+    commands = {}
+    for index, (on, off) in STAGGER.items():
+        commands[index] = (time >= on) & ((time < off) if off else True)
+        vectors[f"v(sw{index})"] = np.where(commands[index], LOGIC, 0.0)
+    for index in STAGGER:
+        driven = commands[follows.get(index, index)] & (en > LOGIC / 2)
+        vectors[f"v(load{index})"] = output_load(time, rail, driven, FAST_SLOPE)
+    return controller(vectors, release=0.25e-6)
+
+
+def test_enable_known_answer():
+    figures = measure.measure("enable", enable_vectors())
+    print(figures)
+    assert figures["wrong_outputs"] == 0
+    # Before en rises, each of the five switch-ons, output 1's switch-off, both en edges, and the end
+    assert figures["state_samples"] == 10
+
+
+def test_enable_output_left_on_while_en_is_low_is_wrong():
+    vectors = enable_vectors()
+    time = vectors["time"]
+    low = (time >= EN_OFF) & (time < EN_ON)
+    vectors["v(load3)"] = np.where(low, vectors["v(rail)"], vectors["v(load3)"])
+    assert measure.measure("enable", vectors)["wrong_outputs"] == 1
+
+
+def test_enable_shared_command_is_wrong():
+    # Output 1 wired to output 0's command is on before its own command and stays on after it falls
+    assert measure.measure("enable", enable_vectors(follows={1: 0}))["wrong_outputs"] == 1
+
+
+def test_enable_without_the_off_window_fails():
+    vectors = enable_vectors()
+    vectors["v(en)"] = np.where(vectors["time"] >= 0.11e-6, LOGIC, 0.0)
+    with pytest.raises(measure.MeasureError, match="en never falls"):
+        measure.measure("enable", vectors)
+
+
+def test_enable_missing_vector_fails():
+    vectors = enable_vectors()
+    del vectors["v(load2)"]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.measure("enable", vectors)

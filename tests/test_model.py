@@ -167,6 +167,34 @@ def test_transistor_run_without_controller_nets_fails():
         model_run.transistor_settling(vectors)
 
 
+# Model start from the transistors' first pump edge
+
+def pump_run(first_edge):
+    """Rail charging at 1 V/us from 0.5 V, en at 0.21 us, and the gated clock from first_edge on."""
+    time = np.arange(0.0, 1e-6, STEP)
+    clock = ((time % PERIOD) < PERIOD / 2).astype(float) * 1.8
+    vectors = {"time": time, "v(rail)": 0.5 + 1e6 * time, "v(en)": np.where(time >= 0.21e-6, 1.8, 0.0),
+               "v(xdut.pump_clk)": np.where(time >= first_edge, clock, 0.0)}
+    return model_run.measure.Run(vectors, ("rail", "en", "pump_clk"))
+
+
+@pytest.mark.parametrize("first_edge", [0.3e-6, 0.45e-6])
+def test_first_pump_rail_known_answer(first_edge):
+    # The clock rises at every multiple of 50 ns, so the first gated edge is first_edge itself
+    assert model_run.first_pump_rail(pump_run(first_edge)) == pytest.approx(0.5 + 1e6 * first_edge, abs=2e-3)
+
+
+def test_first_pump_rail_ignores_edges_before_en():
+    run = pump_run(0.0)
+    # The clock runs before en, so the first edge after en, at 0.25 us and not 0 us, is the one taken
+    assert model_run.first_pump_rail(run) == pytest.approx(0.75, abs=2e-3)
+
+
+def test_first_pump_rail_without_a_pump_edge_fails():
+    with pytest.raises(model_run.measure.MeasureError, match="pump clock does not rise"):
+        model_run.first_pump_rail(pump_run(2e-6))
+
+
 # Errors against the transistors
 
 def test_errors_of_known_figures_in_both_orders():

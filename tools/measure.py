@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import replay  # noqa: E402
 import stress  # noqa: E402
 
 RAIL_MIN = 4.75
@@ -34,9 +35,8 @@ CYCLE_RATE = 10e3
 LEVELS = {0b00: 5.0, 0b01: 4.5, 0b10: 4.0, 0b11: 3.5}
 LEVEL_NAMES = {0b00: "5v0", 0b01: "4v5", 0b10: "4v0", 0b11: "3v5"}
 LEVEL_BAND = 0.05
+MIN_PERIODS = 2
 CODE_GROUP = 10e-9
-CODE_FLOPS = {"code_meta0": True, "code_meta1": True, "code_sync0": True, "code_sync1": True,
-              "code_applied0": False, "code_applied1": False, "discharge": False}
 
 
 class MeasureError(Exception):
@@ -268,7 +268,6 @@ class Run:
         "vddh": "v(vddh)",
         "sel0": "v(sel0)",
         "sel1": "v(sel1)",
-        **{name: f"v(xdut.xctrl.{name})" for name in CODE_FLOPS},
         "discharge": "v(xdut.discharge)",
         **{f"load{index}": f"v(load{index})" for index in range(OUTPUTS)},
         **{f"sw{index}": f"v(sw{index})" for index in range(OUTPUTS)},
@@ -468,18 +467,19 @@ def off_peak(run, up):
     return worst
 
 
-def wrong_outputs(run, events):
+def wrong_outputs(run, events, gated=False):
     """Outputs whose load disagrees with their command at any sample.
 
     Samples are taken SAMPLE_LEAD before every event and at the end of the run. An output commanded on must be
-    above 90% of the rail, one commanded off below 10% of VDD. The samples must hold all five on, all five off
-    and a mix.
+    above 90% of the rail, one commanded off below 10% of VDD; with gated, an output is on only while en is high
+    as well. The samples must hold all five on, all five off and a mix.
     """
     samples = [event.time - SAMPLE_LEAD for event in events] + [float(run.time[-1])]
     kinds = set()
     wrong = {}
     for when in samples:
-        states = [commanded_on(run, index, when) for index in range(OUTPUTS)]
+        enabled = value_at(run.time, run.en, when) > run.logic if gated else True
+        states = [enabled and commanded_on(run, index, when) for index in range(OUTPUTS)]
         kinds.add("on" if all(states) else "off" if not any(states) else "mixed")
         high = HIGH_FRACTION * value_at(run.time, run.rail, when)
         low = LOW_FRACTION * value_at(run.time, run.vdd, when)
@@ -612,23 +612,6 @@ def code_start(run):
     return (int(run.sel1[0] > run.logic) << 1) | int(run.sel0[0] > run.logic)
 
 
-def code_flop_faults(run, released):
-    """Changes of the code flops and discharge that follow no clock edge of their own, from the release on."""
-    rises = crossings(run.time, run.clock, run.logic, rising=True)
-    falls = crossings(run.time, run.clock, run.logic, rising=False)
-    faults = []
-    for name, on_rise in CODE_FLOPS.items():
-        edges = rises if on_rise else falls
-        trace = getattr(run, name)
-        changes = np.concatenate([crossings(run.time, trace, run.logic, True),
-                                  crossings(run.time, trace, run.logic, False)])
-        for when in changes[changes > released]:
-            ahead = edges[edges <= when]
-            if ahead.size == 0 or when - ahead[-1] > FLOP_WINDOW:
-                faults.append((float(when), f"{name} changed away from its clock edge"))
-    return sorted(faults)
-
-
 def settle_time(run, start, stop, level, what):
     """Time from start until the rail is within 5% of level and stays there up to stop."""
     span = (run.time >= start) & (run.time <= stop)
@@ -639,59 +622,121 @@ def settle_time(run, start, stop, level, what):
     return float(times[outside[-1] + 1] - start) if outside.size else 0.0
 
 
-def measure_modes(run):
-    """Figures of the code bench.
+def level_window(run, falls, start, stop, level, what):
+    """Whole skip periods at a level, from the later of the rail settling within 5% and the sink's last pulse.
 
-    Each code holds from its step to the next one. A level is judged over the whole skip periods between the
-    first and the last trip after the rail has settled within 5% of it, in the first window that the code
-    holds, and the 00 to 11 and 11 to 00 steps give t_down and t_up.
+    Returns the settling time from start, the first and last trip of the window and the number of whole skip
+    periods between them, of which there must be at least MIN_PERIODS.
+    """
+    settle = settle_time(run, start, stop, level, what)
+    begin = start + settle
+    sink = run.discharge > run.logic
+    span = (run.time >= start) & (run.time <= stop)
+    if np.any(sink & span):
+        if sink[np.nonzero(span)[0][-1]]:
+            raise MeasureError(f"{what}: the rail sink still runs at {stop * 1e6:.3f} us")
+        ends = crossings(run.time, run.discharge, run.logic, rising=False)
+        begin = max(begin, float(ends[(ends > start) & (ends <= stop)][-1]))
+    first, last, periods = skip_window(falls, begin, stop, what)
+    if periods < MIN_PERIODS:
+        raise MeasureError(f"{what}: {periods} whole skip period after the rail settled and the sink stopped, "
+                           f"{MIN_PERIODS} are needed")
+    return settle, first, last, periods
+
+
+def level_figures(run, first, last, level, name):
+    grid = (run.time >= first) & (run.time <= last)
+    mean = average(run.time, run.rail, first, last)
+    return {
+        f"mean_pct_{name}": 100 * (mean - level) / level,
+        f"ripple_{name}": float(np.ptp(run.rail[grid])),
+        f"mean_{name}": mean,
+    }
+
+
+def measure_modes(run):
+    """Figures of the code step bench.
+
+    The code goes from 00 to 11 and back to 00. The 5.0 V level is judged in the first window and the 3.5 V
+    level after the step down, each over whole skip periods from the later of the rail settling within 5% of
+    the level and the rail sink's last pulse. The two steps give t_down and t_up, each until the rail is
+    within 5% of the new level and stays there up to the next step or the end of the run.
     """
     released = check_controller(run)
-    faults = code_flop_faults(run, released)
-    if faults:
-        listed = "; ".join(f"{what} at {when * 1e6:.3f} us" for when, what in faults[:4])
-        raise MeasureError(f"{len(faults)} code flop faults ({listed}), so the run is void")
     first, steps = code_steps(run)
-    if not steps:
-        raise MeasureError("the level code never changes")
+    if first != 0b00 or [(before, after) for _, before, after in steps] != [(0b00, 0b11), (0b11, 0b00)]:
+        raise MeasureError("the bench must hold code 00, step to 11 and step back to 00")
     falls = trips(run.time, run.below, run.clock, run.logic)
     falls = falls[falls > released]
-    windows = [(released, first)] + [(when, after) for when, _, after in steps]
-    ends = [when for when, _, _ in steps] + [float(run.time[-1])]
+    (down, _, _), (up, _, _) = steps
+    stop = float(run.time[-1])
 
     figures = {}
-    judged = set()
-    for (start, code), stop in zip(windows, ends):
-        level = LEVELS[code]
-        name = LEVEL_NAMES[code]
-        settle = settle_time(run, start, stop, level, f"code {code:02b} from {start * 1e6:.3f} us")
-        if code in judged:
-            figures.setdefault(f"t_settle_{name}_again", settle * 1e6)
-            continue
-        begin, end, periods = skip_window(falls, start + settle, stop, f"code {code:02b}")
-        grid = (run.time >= begin) & (run.time <= end)
-        mean = average(run.time, run.rail, begin, end)
-        figures[f"mean_pct_{name}"] = 100 * (mean - level) / level
-        figures[f"ripple_{name}"] = float(np.ptp(run.rail[grid]))
-        figures[f"mean_{name}"] = mean
+    for start, end, code in ((released, down, 0b00), (down, up, 0b11)):
+        level, name = LEVELS[code], LEVEL_NAMES[code]
+        settle, begin, last, periods = level_window(run, falls, start, end, level,
+                                                    f"code {code:02b} from {start * 1e6:.3f} us")
+        figures.update(level_figures(run, begin, last, level, name))
         figures[f"periods_{name}"] = periods
         figures[f"t_settle_{name}"] = settle * 1e6
-        judged.add(code)
-    missing = sorted(LEVEL_NAMES[code] for code in set(LEVELS) - judged)
-    if missing:
-        raise MeasureError(f"the bench never holds level {', '.join(missing)}")
-
-    # Take the two steps between 5.0 and 3.5 V
-    down = [(when, stop) for (when, before, after), stop in zip(steps, ends[1:]) if (before, after) == (0b00, 0b11)]
-    up = [(when, stop) for (when, before, after), stop in zip(steps, ends[1:]) if (before, after) == (0b11, 0b00)]
-    if not down or not up:
-        raise MeasureError("the bench lacks a step from 00 to 11 or from 11 to 00")
-    figures["t_down"] = settle_time(run, down[0][0], down[0][1], LEVELS[0b11], "step 00 to 11") * 1e6
-    figures["t_up"] = settle_time(run, up[0][0], up[0][1], LEVELS[0b00], "step 11 to 00") * 1e6
-    span = (run.time >= down[0][0]) & (run.time <= down[0][1])
+    figures["t_down"] = settle_time(run, down, up, LEVELS[0b11], "step 00 to 11") * 1e6
+    figures["t_up"] = settle_time(run, up, stop, LEVELS[0b00], "step 11 to 00") * 1e6
+    span = (run.time >= down) & (run.time <= up)
     figures["rail_min_3v5"] = float(np.min(run.rail[span]))
-    figures["code_steps"] = len(steps)
     return figures
+
+
+def measure_level(run):
+    """Figures of the level bench, which holds one code from the threshold with five outputs on.
+
+    The release reads as a change from the cleared code 00, so the level is judged over whole skip periods from
+    the later of the rail settling within 5% of it and the rail sink's last pulse.
+    """
+    released = check_controller(run)
+    code, steps = code_steps(run)
+    if steps:
+        raise MeasureError("the level code changes in the level bench")
+    falls = trips(run.time, run.below, run.clock, run.logic)
+    falls = falls[falls > released]
+    level, name = LEVELS[code], LEVEL_NAMES[code]
+    settle, begin, last, periods = level_window(run, falls, released, float(run.time[-1]), level,
+                                                f"code {code:02b}")
+    return {
+        "code": code,
+        **level_figures(run, begin, last, level, name),
+        f"periods_{name}": periods,
+        f"t_settle_{name}": settle * 1e6,
+    }
+
+
+def enable_events(run):
+    """Command events of the outputs, with every edge of en as an event of its own."""
+    events = command_events(run)
+    for rising in (True, False):
+        for when in crossings(run.time, run.en, run.logic, rising):
+            event = Event(float(when))
+            event.enable = rising
+            events.append(event)
+    return sorted(events, key=lambda event: event.time)
+
+
+def measure_enable(run):
+    """Figures of the enable bench: outputs switched at staggered times and en low with outputs on.
+
+    An output must follow its command while en is high and be low while en is low.
+    """
+    released = check_controller(run)
+    check_no_discharge(run, released)
+    events = enable_events(run)
+    if not any(getattr(event, "enable", None) is False and event.time > released for event in events):
+        raise MeasureError("en never falls after the release")
+    wrong, samples = wrong_outputs(run, events, gated=True)
+    print(f"measure enable: {samples} state samples, wrong: " + (
+        ", ".join(f"load{index} at {when * 1e6:.4f} us" for index, when in sorted(wrong.items())) or "none"))
+    return {
+        "wrong_outputs": len(wrong),
+        "state_samples": samples,
+    }
 
 
 def measure_pump(run):
@@ -710,8 +755,13 @@ BENCHES = {
                                   *CONTROLLER,
                                   *(f"load{index}" for index in range(OUTPUTS)),
                                   *(f"sw{index}" for index in range(OUTPUTS)))),
-    "modes": (measure_modes, ("rail", "en", "below", "clock", "pump_clock", "vdd", "sel0", "sel1", *CONTROLLER,
-                              *CODE_FLOPS)),
+    "modes": (measure_modes, ("rail", "en", "below", "clock", "pump_clock", "vdd", "sel0", "sel1", "discharge",
+                              *CONTROLLER)),
+    "level": (measure_level, ("rail", "en", "below", "clock", "pump_clock", "vdd", "sel0", "sel1", "discharge",
+                              *CONTROLLER)),
+    "enable": (measure_enable, ("rail", "en", "below", "clock", "vdd", "discharge", *CONTROLLER,
+                                *(f"load{index}" for index in range(OUTPUTS)),
+                                *(f"sw{index}" for index in range(OUTPUTS)))),
     "pump": (measure_pump, ("phase_a", "phase_b", "vdd", "vddh")),
 }
 
@@ -724,7 +774,17 @@ def measure(bench, vectors):
     return function(Run(vectors, needed, PREFIX.get(bench, "xdut.")))
 
 
-STRESS_BENCHES = ("startup", "regulate", "switchon", "outputs", "modes")
+STRESS_BENCHES = ("startup", "regulate", "switchon", "outputs", "modes", "level", "enable")
+
+
+def measure_run(bench, vectors):
+    """Figures of a run, after the replay of every controller flop in a whole-circuit run."""
+    if bench in STRESS_BENCHES:
+        try:
+            replay.check_run(vectors)
+        except replay.ReplayError as error:
+            raise MeasureError(str(error)) from None
+    return measure(bench, vectors)
 
 
 def main(argv=None):
@@ -739,7 +799,7 @@ def main(argv=None):
         return 2
     try:
         vectors = stress.read_raw(os.path.join(args.dir, args.raw))
-        figures = measure(args.bench, vectors)
+        figures = measure_run(args.bench, vectors)
         if args.bench in STRESS_BENCHES:
             kit_root = os.path.realpath(os.environ.get("PDK_ROOT", "/opt/pdk"))
             count, worst = stress.deck_stress(os.path.join(args.dir, args.deck), vectors, kit_root)
