@@ -372,3 +372,30 @@ The waveforms also showed two things that the figures do not:
 - The scan of the runs at 550 pF found the gap-delay nodes of bb_nol (``da1``, ``db1``, ``da3``, ``db3``) 0.38 to 0.68 V below ground and the latch node ``lsb`` of both phase paths 0.51 to 0.61 V below ground at every edge, in every run. Both were mended (review finding R16), and ``junction_forward`` now reads at most 0.21 V in the start-up and five-output crossing runs above.
 
 No crossing was run again after the level code, the rail sink and the threshold benches with ``en`` held low through the supply ramp came in (commits 51f6fec to e016343), and none covers the ``modes`` bench; the figures above are from the commits they name.
+
+Oscillator and driver after the enable-gate and low-rail repairs
+----------------------------------------------------------------
+
+The enable gate of ``bb_osc`` and the pull-down gate of ``bb_drv`` were changed (design notes, "Enable gate kicking its inner node below vss" and "Driver load below vss at a low rail"), so their benches were run again at the four crossings, each block on its schematic. The ``osc_kick`` bench lets ``en`` fall at 2 ns steps over more than one ring period, and the ``drv`` bench now ramps a second driver's rail from 0 to 5.0 V with the command high. The commands are those of the table above with ``osc``, ``osc_kick`` or ``drv`` as the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Case
+     - ``osc`` and ``osc_kick``
+     - ``drv``
+   * - X1
+     - 14.53 MHz, first edge 34.7 ns of a 68.8 ns period, largest inner-node excursion 128.8 mV
+     - rise 65.7 ns, fall 60.1 ns, load at most 8.7 mV below vss in the ramp, pull-up conducting at 1.33 V of rail
+   * - X2
+     - 27.01 MHz, first edge 19.2 ns of 37.0 ns, 113.4 mV
+     - rise 80.9 ns, fall 94.7 ns, 20.5 mV, 1.03 V
+   * - X3
+     - 18.55 MHz, first edge 27.3 ns of 53.9 ns, 129.0 mV
+     - rise 67.2 ns, fall 102.4 ns, 12.6 mV, 1.33 V
+   * - X4
+     - 12.57 MHz, first edge 29.2 ns of 79.5 ns, 118.4 mV
+     - rise 78.9 ns, fall 62.5 ns, 14.1 mV, 1.03 V
+
+Every case is met. The ring is 0.2 to 0.9% faster than with the old enable gate, and X4 stays the slowest ring, 4.8% above the 12 MHz lower end.

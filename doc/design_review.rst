@@ -143,3 +143,63 @@ Five outputs and the review's repairs
      - One ``outputs`` deck a corner holds every five-output figure, one ``modes`` deck a corner steps through every code with all five outputs on and holds both code steps, and the model bench's one transistor run gives both model figures.
      - CI time recorded with each change; the run time of one ``modes`` and one ``outputs`` deck is over the 10 minutes and stands in ``signoff/pending`` (``modes_run_time``, ``outputs_run_time``) with its best figure.
 
+
+The five outputs in review, and the sign-off's time
+---------------------------------------------------
+
+The five-output circuit was reviewed from a clean-clone CI run and four runs outside CI at cases that no bench held (R23 to R25), and the programmable rail from a clean-clone CI run of commit 44ec91c and five runs outside CI (R31, and R23 again at ss_cold). The plan for bringing the sign-off under 30 minutes was read against the project as built, with two ngspice logs of the same 0.6 us of ``regulate`` at two tolerances (R32 to R36).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - No whole-circuit bench let ``en`` fall with the rail up. At tt with all five outputs on and ``en`` low for 0.5 us the loads fell and recovered, but the ring's enable-gate node ``xosc.m1`` fell 0.283 V below vss, and held out at ss_cold it fell 0.325 V below, over the 0.3 V junction limit.
+     - major
+     - The ``enable`` bench starts at the threshold, switches the five commands on 150 ns apart, turns output 1 off again and holds ``en`` low for 0.5 us with four outputs on. An output must follow its command while ``en`` is high and be low while ``en`` is low. The enable gate of ``bb_osc`` has its ``en`` devices at the smallest size and a MOS capacitor on ``m1``, and the ``osc_kick`` bench lets ``en`` fall at every phase of the ring.
+     - Own rows ``enable_outputs_follow``, ``gate_stress_enable``, ``drain_stress_enable`` and ``junction_forward_enable`` at every corner; ``osc_enable_kick`` (at most 300 mV, every corner); ``tests/test_measure.py`` (a load left on while ``en`` is low, a shared command).
+   * - R24
+     - ``make signoff`` ran the whole circuit with 12 jobs beside the pump core with 2: 14 one-thread ngspice runs, and 17 processes with the model bench's second run, on 8 cores, so run times no longer described a run on its core.
+     - minor
+     - The pump core's configuration runs on one core beside the whole circuit's on the rest, or after it on a machine of two cores or fewer, and every command bench runs one ngspice process at a time.
+     - CI time and the most runs at once, in the design notes (sign-off time).
+   * - R25
+     - With a command high while the rail rises from 0 V, ``on`` released the pull-down at once while the pull-up could not conduct below about 1 V of rail, so the 20 uA sink held the floating load 0.5 to 0.7 V below vss.
+     - minor
+     - The pull-down gate of ``bb_drv`` is a NAND of ``on`` and the shifted state, so the pull-down lets go only once the level shifter has turned the pull-up on.
+     - Own rows ``driver_low_rail_under`` and ``driver_low_rail_float`` of the ``drv`` bench's rail ramp (at most 0.1 V, every corner).
+   * - R31
+     - The 4.5 and 4.0 V levels were judged in 1.5 us windows while the step from the level before still settled, so at ss_cold the 4.5 V mean read +2.8% in ten sink pulses and ten pump bursts, and the 3.5 and 4.0 V figures rested on one skip period.
+     - major
+     - Every level is judged over at least two whole skip periods from the later of the rail settling within 5% of the level and the rail sink's last pulse. ``modes`` holds 00, 11 and 00, and the ``level`` bench starts at the threshold of 4.5 or 4.0 V with five outputs on.
+     - ``level_*`` and ``level_ripple_*`` at every corner; ``tests/test_measure.py`` (windows after the sink's last pulse, one period after it, a sink still running at the step).
+   * - R32
+     - The plan asked for 200 core-minutes with no table behind it. Counted bench by bench, one CI simulated about 181 us of whole circuit at 1.7 to 2.7 core-minutes a microsecond.
+     - critical
+     - A table of runs in the design notes, measured before and after. The model is compared on the start-up run, whose command bench runs the transistors, the block decks and the model one after another, so ``model_error`` reads ``startup.rail_error``.
+     - The run times, core-minutes and most runs at once in the design notes (sign-off time); a ``signoff/pending`` row while the budget is missed.
+   * - R33
+     - The tolerance test compared figures at tt only, while every recorded flop flip was at ff_hot or a crossing, and the controller checks watched 6 of the 16 flops (7 more in ``modes``).
+     - major
+     - ``tools/replay.py`` replays ``bb_ctrl`` from the sampled ``en``, ``below``, ``sel0`` and ``sel1`` at every clock edge and compares all 16 flops in every whole-circuit run. The tolerance is compared at every corner and the fast-ring crossing, with tolerances on means, ripple, peaks, power, energy and times.
+     - ``tests/test_replay.py`` (a clean record, a flipped count flop, a flip in the last clock window, a garbled file and more); the tolerance table in the design notes.
+   * - R34
+     - The controller was counted as a lever of a quarter of the time, but the settle window that it would lose is needed until the divider follows a code change faster.
+     - major
+     - The controller is not changed for time.
+     - The design notes (sign-off time).
+   * - R35
+     - The sink may pulse for 2 to 3 clocks plus 32 samples after a code edge, so 1.5 us windows of 4.5 and 4.0 V hold no figure, and windows of two whole skip periods would make one deck of all levels 14.2 us long.
+     - major
+     - ``modes`` holds 00, 11 and 00, and 4.5 and 4.0 V are judged in the ``level`` bench from their own threshold.
+     - The level rows at every corner.
+   * - R36
+     - The model bench ran a whole-circuit run for the passive rail level beside its block decks while its long transistor run went on, two ngspice processes for one job.
+     - major
+     - The ``startup`` bench takes the model's starting level from its own transistor run (the rail at the first pump edge), and the ``model`` bench starts the model from a fixed rail of 4.5 V with no whole-circuit run. Both run one ngspice process at a time.
+     - ``startup`` and ``model`` at every corner; ``model_rail_mean`` (4.75 to 5.25 V), which the planted comparator slip fails; ``tests/test_model.py``.

@@ -159,3 +159,13 @@ def test_junction_supply_missing_or_down_fails():
         junctions(broken)
     with pytest.raises(stress.StressError, match="supply vdd"):
         junctions(junction_vectors(**{"v(vdd)": [0.0] * 6}))
+
+
+def test_include_path_keeps_its_case(tmp_path):
+    folder = tmp_path / "Runs" / "tolA"
+    folder.mkdir(parents=True)
+    (folder / "Cells.spice").write_text(open(os.path.join(CASES, "stress", "pair.sp")).read().split(".control")[0])
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* deck\n.include {folder / 'Cells.spice'}\n")
+    subckts, top = stress.split_subckts(stress.logical_lines(str(deck), "/opt/pdk"))
+    assert len(stress.flatten(subckts, top)) == 4

@@ -53,7 +53,8 @@ def logical_lines(path, kit_root, seen=None):
             continue
         if in_control:
             continue
-        low = re.split(r"\s[$;]", " " + low, maxsplit=1)[0].strip()
+        text = re.split(r"\s[$;]", " " + stripped, maxsplit=1)[0].strip()
+        low = text.lower()
         if not low:
             continue
         if low.startswith("+"):
@@ -62,7 +63,8 @@ def logical_lines(path, kit_root, seen=None):
             lines[-1] += " " + low[1:].strip()
             continue
         if low.startswith((".include", ".inc ")):
-            target = low.split(None, 1)[1].strip().strip("'\"")
+            # Keep the path's own case, because file names are case-sensitive
+            target = text.split(None, 1)[1].strip().strip("'\"")
             if not os.path.isabs(target):
                 target = os.path.join(folder, target)
             if kit_root and os.path.realpath(target).startswith(kit_root):
