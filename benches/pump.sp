@@ -36,7 +36,8 @@ Iload rail 0 pwl(0 1u {tload25} 1u {tload25+10n} 25u {tload50} 25u {tload50+10n}
 .param rail_start={vddh+0.98*(2*vddh+vdd)-3.2}
 .ic v(rail)={rail_start} v(xpump.n1)={vddh-0.5} v(xpump.n2)={rail_start+1-vddh} v(xpump.n3)={rail_start+0.5-vddh}
 
-.tran 0.1n {tstop}
+* Limit the step to 0.5 ns, as the whole-circuit runs do
+.tran 0.1n {tstop} 0 0.5n
 .save v(rail) v(xpump.n1) v(xpump.n2) v(xpump.n3) v(na) v(nb) v(xpump.phase_a) v(xpump.phase_b) v(vdd) v(vddh) i(vvdd) i(vvddh)
 .csparam period={period} tstart={tstart} tload25={tload25} tload50={tload50} tstop={tstop}
 

@@ -27,7 +27,8 @@ Xpump na nb rail vddh vdd 0 bb_pump
 .param tstop=3u
 Vrail rail 0 pwl(0 {v_heavy} {t_light} {v_heavy} {t_light+20n} {v_light})
 
-.tran 0.1n {tstop}
+* Limit the step to 0.5 ns, as the whole-circuit runs do
+.tran 0.1n {tstop} 0 0.5n
 .save v(rail) i(Vrail) v(pump_clk)
 .csparam period={period} t_light={t_light} tstop={tstop} v_light={v_light} v_heavy={v_heavy}
 

@@ -40,10 +40,10 @@ if code < 0 | code > 3 | code <> floor(code)
   quit 1
 end
 
-* Sweep the rail up through the trip, from under the lowest level
+* Sweep the rail up through the trip, from under the lowest level, in steps of 1 mV
 let trip = -1
 let i_trip = 1
-dc Vrail 3.0 6.0 0.5m
+dc Vrail 3.0 6.0 1m
 meas dc trip when v(below)=$&vmid fall=1
 if trip < 0
   echo "error: below never falls in the rail sweep"
@@ -63,10 +63,11 @@ let r_div_mohm = -trip / i_trip / 1e6
 echo "r_div_mohm = $&r_div_mohm"
 
 * Step the rail 20 mV above the trip and back 20 mV under it
+* A step limit of 0.1 ns times the delays of about 10 ns to 1%.
 let low = trip - 20m
 let high = trip + 20m
 alter @Vrail[pulse] = [ $&low $&high 100n 0.5n 0.5n 300n 600n ]
-tran 0.02n 600n
+tran 0.02n 600n 0 0.1n
 let t_up = -1
 let t_fall = -1
 let t_down = -1
