@@ -4,7 +4,7 @@
 
 * Code times
 * Code 00 until t_down, then 11, and 00 again from t_up
-.param t_down=1.8u t_up=6.7u t_stop=9.3u
+.param t_down=1.5u t_up=6.2u t_stop=8.8u
 
 * Enable low while the supplies ramp, as the datasheet asks, so that every controller flop starts cleared
 ven en_s 0 pwl(0 0 110n 0 111n {vdd})

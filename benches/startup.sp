@@ -6,7 +6,7 @@
 
 * Enable at 200 ns, output 0 commanded on with the supplies
 .param t_en=200n
-.param tstop=8u
+.param tstop=6.5u
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
 ren en_s en 1k
 vsw0 sw0_s 0 pwl(0 0 100n {vdd})

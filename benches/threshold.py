@@ -49,11 +49,12 @@ def pick(values):
     return "{" + text + "}"
 
 
-def initial_state(codes, loads_on):
+def initial_state(codes, loads_on=()):
     """.ic lines of the rail, the ladder, the pump and the drivers for one code or a choice of codes.
 
     Every driver starts off with its pull-up gate at the rail, because en is low while the supplies ramp. The
-    loads of the outputs that the bench turns on start at the rail, so that they need little charge when en rises.
+    loads of the outputs in loads_on, which the bench holds on from the start, start at the rail, so that they
+    need little charge when en rises.
     """
     starts = {code: f"{rail_start(code)}" for code in codes}
     rail = pick(starts)
@@ -81,7 +82,7 @@ def initial_state(codes, loads_on):
             "",
             "* Start the loads of the outputs that are on at the rail",
             "* Their drivers pull them down only while en is low, so little of their charge comes from the rail.",
-            ".ic " + " ".join(f"v(load{output})={rail}" for output in range(OUTPUTS)),
+            ".ic " + " ".join(f"v(load{output})={rail}" for output in loads_on),
         ]
     return lines
 
@@ -101,17 +102,23 @@ def main():
     # Every load at 0 V, for the benches whose outputs switch on during the run
     write("threshold.sp", header("budboost rail at the comparator threshold",
                                  "* Set the rail just under the trip of code 00, and the divider ladder and the tap "
-                                 "to their shares") + initial_state((0,), loads_on=False))
+                                 "to their shares") + initial_state((0,)))
 
     # Every load at the rail, for the benches that hold all five outputs on from the start
     write("threshold_on.sp", header("budboost rail at the comparator threshold, five outputs on",
                                     "* Set the rail just under the trip of code 00, and the divider ladder and the "
-                                    "tap to their shares") + initial_state((0,), loads_on=True))
+                                    "tap to their shares") + initial_state((0,), range(OUTPUTS)))
+
+    # Loads of outputs 1 to 4 at the rail, for the five-output bench, which switches output 0 on later
+    write("threshold_others.sp", header("budboost rail at the comparator threshold, outputs 1 to 4 on",
+                                        "* Set the rail just under the trip of code 00, and the divider ladder and "
+                                        "the tap to their shares") + initial_state((0,), range(1, OUTPUTS)))
 
     # The level bench at the code of its .param code
     write("threshold_level.sp", header("budboost rail at the threshold of the level bench's code, five outputs on",
                                        "* Set the rail just under the trip of the code, and the divider ladder and "
-                                       "the tap to their shares at that code") + initial_state(LEVEL_CODES, True))
+                                       "the tap to their shares at that code") + initial_state(LEVEL_CODES,
+                                                                                                range(OUTPUTS)))
 
 
 if __name__ == "__main__":

@@ -111,7 +111,7 @@ def phases(time, residue=0.0, undershoot_a=0.0, undershoot_b=0.0):
 
 
 def startup_vectors(trip_at=3.2e-6, settle=5.0):
-    time, clock = base(8e-6)
+    time, clock = base(6.5e-6)
     en = np.where(time >= 0.2e-6, LOGIC, 0.0)
     rail = np.clip((time - 0.2e-6) / 3e-6, 0.0, 1.0) * settle
     below = np.where((time >= 0.2e-6) & (time < trip_at), LOGIC, 0.0)
@@ -131,19 +131,19 @@ def test_startup_plateau():
 def test_startup_sawtooth_average():
     vectors = startup_vectors()
     time = vectors["time"]
-    rail, below = sawtooth(time, 3.2e-6, 2e-6, 4.90, 5.10, 0.2e-6)
-    late = time >= 3.2e-6
+    rail, below = sawtooth(time, 3.5e-6, 1.5e-6, 4.90, 5.10, 0.2e-6)
+    late = time >= 3.5e-6
     vectors["v(rail)"] = np.where(late, rail, vectors["v(rail)"])
     vectors["v(xdut.below)"] = np.where(late, below, vectors["v(xdut.below)"])
     figures = measure.measure("startup", controller(vectors))
     print(figures)
-    # 6 to 8 us is exactly one period, whose two linear segments both average 5.0 V
+    # 5 to 6.5 us is exactly one period, whose two linear segments both average 5.0 V
     assert figures["rail_settled"] == pytest.approx(5.0, abs=1e-3)
 
 
-def test_startup_trip_after_six_us_fails():
-    with pytest.raises(measure.MeasureError, match="6 us"):
-        measure.measure("startup", startup_vectors(trip_at=6.5e-6))
+def test_startup_trip_after_five_us_fails():
+    with pytest.raises(measure.MeasureError, match="before 5 us"):
+        measure.measure("startup", startup_vectors(trip_at=5.2e-6))
 
 
 def test_startup_rail_never_up_fails():

@@ -12,7 +12,7 @@ import replay  # noqa: E402
 import stress  # noqa: E402
 
 RAIL_MIN = 4.75
-SETTLE_WINDOW = (6e-6, 8e-6)
+SETTLE_WINDOW = (5e-6, 6.5e-6)
 RECOVER_BAND = 0.03
 RECOVER_END = 6e-6
 ENERGY_WINDOW = (1e-6, 8e-6)
@@ -297,7 +297,7 @@ def measure_startup(run):
     falls = trips(run.time, run.below, run.clock, run.logic)
     falls = falls[falls > t_en]
     if falls.size == 0 or falls[0] >= SETTLE_WINDOW[0]:
-        raise MeasureError("comparator did not trip before 6 us, so the rail has not settled")
+        raise MeasureError(f"comparator did not trip before {SETTLE_WINDOW[0] * 1e6:g} us, so the rail has not settled")
     settled = average(run.time, run.rail, *SETTLE_WINDOW)
     return {
         "t_rail": t_rail * 1e6,
