@@ -91,13 +91,14 @@ record: ctrl layout
 # of the fast-ring rows and needs two cores. The layout is order-only because it is redrawn on every make,
 # and its script stands in for it as a prerequisite.
 PLOT_INPUTS := $(CONFIG) signoff/budboost.limits.toml $(wildcard spice/*.spice) benches/supplies.sp benches/others_off.sp \
-	benches/threshold.sp tools/measure.py tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
+	benches/threshold.sp benches/threshold_on.sp benches/threshold_others.sp tools/measure.py tools/replay.py \
+	tools/stress.py layout/bb_pump.py build/bb_ctrl.spice
 
 plots: setup build/plots/startup_tt.stamp build/plots/regulate_ff_hot.stamp build/plots/switchon_tt.stamp \
 	build/plots/outputs_tt.stamp build/plots/modes_tt.stamp record
 	python3 doc/plots.py --runs build/plots --out doc
 
-build/plots/startup_tt.stamp: benches/startup.sp $(PLOT_INPUTS) | layout
+build/plots/startup_tt.stamp: benches/startup.sp model/run.py $(wildcard model/*.sp) $(PLOT_INPUTS) | layout
 	rm -rf build/plots/startup_tt
 	signoff sim $(CONFIG) startup --corner tt --out build/plots/startup_tt
 	touch $@

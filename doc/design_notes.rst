@@ -240,3 +240,13 @@ Driver load below vss at a low rail
 -----------------------------------
 
 In a start-up with an output commanded on, ``on`` released the pull-down of ``bb_drv`` at once, but the level shifter could not turn the pull-up on until the rail reached 1.0 to 1.3 V. The ``drv`` bench now ramps a second driver's rail from 0 to 5.0 V in 2 us with ``en``, ``sw`` and the 20 uA sink on from the start, and in that run the sink held the floating load 0.50 to 0.71 V below vss through the pull-down's channel and drain junction at tt, ss_cold and ff_hot. The sink stays an ideal source there, because one that fades near vss would hide a load that nothing holds. The pull-down gate is now a NAND of ``on`` and the shifted state ``shift``, built from g5v0d10v5 devices where the gate sees the rail, so the pull-down lets go only once the shifter has turned the pull-up on. The load now stays within 14 mV of vss through the ramp, and rise, fall, cycle charge and static currents are within 0.2% of before. With a 5.5 V rail the ``drv`` bench shows ``shift`` 40 mV above the rail as ``sw`` falls, which puts 5.52 V across the gate of the predriver's nMOS, as before the change, and 5.53 V across the new devices; the whole-circuit runs, whose rail stays under 5.2 V, keep every device under 5.5 V.
+
+Stress script that lost the case of an include path
+---------------------------------------------------
+
+The first ``startup`` runs of the tolerance comparison, made in copies of the project named ``tolA`` and ``tolB``, stopped with "missing netlist file .../tola_startup_tt/.../header.spice". ``tools/stress.py`` lowered each line of a deck before it read an ``.include``, so a path with capitals pointed at a file that does not exist. The command bench includes its header and netlist by their absolute paths in the run folder, which CI keeps in lower case, so CI never met it. The script now takes the path from the line as written, and ``tests/test_stress.py`` includes a file from a folder with capitals.
+
+Code-step bench that held one trip at 3.5 V
+-------------------------------------------
+
+The first cut of the ``modes`` bench that holds only 00, 11 and 00 stepped down at 2.0 us and up at 5.2 us (``signoff sim signoff/budboost.toml modes --corner tt``), and its measure stopped with "code 11 from 2.001 us: 1 comparator trips". With five outputs on, the sink ran without a break for 2.1 us after the step, the first trip at 3.5 V came just after it, and a skip period at 3.5 V is about 1 us, because one pump cycle lifts the rail by about 0.15 V there while 100 uA of load takes it down by 0.16 V/us. The bench now holds code 11 for 4.7 us and judges the level over two whole skip periods from the sink's last pulse, which ends 1.8 to 2.5 us after the step at the three corners and the fast-ring crossing.

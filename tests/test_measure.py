@@ -860,8 +860,9 @@ def test_enable_known_answer():
     figures = measure.measure("enable", enable_vectors())
     print(figures)
     assert figures["wrong_outputs"] == 0
-    # Before en rises, each of the five switch-ons, output 1's switch-off, both en edges, and the end
-    assert figures["state_samples"] == 10
+    # Before each of the five switch-ons, output 1's switch-off and the second pair of en edges, and at the end;
+    # the first rise of en comes while VDD is still under 95%, so it has no sample
+    assert figures["state_samples"] == 9
 
 
 def test_enable_output_left_on_while_en_is_low_is_wrong():
@@ -889,3 +890,33 @@ def test_enable_missing_vector_fails():
     del vectors["v(load2)"]
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.measure("enable", vectors)
+
+
+def test_outputs_before_the_supply_is_up_are_not_judged():
+    # Outputs 1 to 4 commanded on as the supply ramps, their loads preset at the rail, output 0 on at 1 us
+    time = np.arange(0.0, 2e-6, STEP)
+    vectors = {"time": time, "v(vdd)": supply(time), "v(rail)": np.full_like(time, 5.0),
+               "v(en)": np.where(time >= 0.11e-6, LOGIC, 0.0)}
+    for index in range(measure.OUTPUTS):
+        on = time >= (1e-6 if index == 0 else 50e-9)
+        vectors[f"v(sw{index})"] = np.where(on, LOGIC, 0.0)
+        vectors[f"v(load{index})"] = np.where(on | (index > 0), 5.0, 0.0)
+    vectors["v(sw4)"] = np.where(time >= 1.5e-6, 0.0, vectors["v(sw4)"])
+    vectors["v(load4)"] = np.where(time >= 1.5e-6, 0.0, vectors["v(load4)"])
+    run = measure.Run(vectors, ("rail", "en", "vdd", *(f"load{k}" for k in range(measure.OUTPUTS)),
+                                *(f"sw{k}" for k in range(measure.OUTPUTS))))
+    events = measure.command_events(run)
+    # The event at 50 ns comes with VDD at half its value, so its sample is left out and the samples still hold a
+    # mix (before 1 us) and all five on (before 1.5 us), but no sample with all five off
+    with pytest.raises(measure.MeasureError, match="lack outputs off"):
+        measure.wrong_outputs(run, events)
+    vectors["v(sw0)"] = np.where(time >= 1.8e-6, 0.0, vectors["v(sw0)"])
+    for index in range(1, 4):
+        vectors[f"v(sw{index})"] = np.where(time >= 1.8e-6, 0.0, vectors[f"v(sw{index})"])
+    run = measure.Run(vectors, ("rail", "en", "vdd", *(f"load{k}" for k in range(measure.OUTPUTS)),
+                                *(f"sw{k}" for k in range(measure.OUTPUTS))))
+    wrong, samples = measure.wrong_outputs(run, measure.command_events(run))
+    # Samples before 1, 1.5 and 1.8 us and at the end; loads 0 to 3 stay at the rail after their commands fall at
+    # 1.8 us, so the end sample finds them wrong
+    assert samples == 4
+    assert sorted(wrong) == [0, 1, 2, 3]

@@ -470,11 +470,14 @@ def off_peak(run, up):
 def wrong_outputs(run, events, gated=False):
     """Outputs whose load disagrees with their command at any sample.
 
-    Samples are taken SAMPLE_LEAD before every event and at the end of the run. An output commanded on must be
+    Samples are taken SAMPLE_LEAD before every event and at the end of the run, once VDD is within 5% of its final
+    value, because the outputs are not defined while the supplies ramp. An output commanded on must be
     above 90% of the rail, one commanded off below 10% of VDD; with gated, an output is on only while en is high
     as well. The samples must hold all five on, all five off and a mix.
     """
-    samples = [event.time - SAMPLE_LEAD for event in events] + [float(run.time[-1])]
+    up = float(run.time[np.nonzero(run.vdd >= SUPPLY_UP * np.max(run.vdd))[0][0]])
+    samples = [when for when in (event.time - SAMPLE_LEAD for event in events) if when >= up]
+    samples.append(float(run.time[-1]))
     kinds = set()
     wrong = {}
     for when in samples:
