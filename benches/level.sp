@@ -4,7 +4,7 @@
 
 * Level code, 1 for 4.5 V or 2 for 4.0 V, through the bench's 1 kohm
 .param code=1
-.param t_stop=3.5u
+.param t_stop=4u
 vsel1 sel1_s 0 {code==2 ? vdd : 0}
 rsel1 sel1_s sel1 1k
 vsel0 sel0_s 0 {code==1 ? vdd : 0}

@@ -250,3 +250,8 @@ Code-step bench that held one trip at 3.5 V
 -------------------------------------------
 
 The first cut of the ``modes`` bench that holds only 00, 11 and 00 stepped down at 2.0 us and up at 5.2 us (``signoff sim signoff/budboost.toml modes --corner tt``), and its measure stopped with "code 11 from 2.001 us: 1 comparator trips". With five outputs on, the sink ran without a break for 2.1 us after the step, the first trip at 3.5 V came just after it, and a skip period at 3.5 V is about 1 us, because one pump cycle lifts the rail by about 0.15 V there while 100 uA of load takes it down by 0.16 V/us. The bench now holds code 11 for 4.7 us and judges the level over two whole skip periods from the sink's last pulse, which ends 1.8 to 2.5 us after the step at the three corners and the fast-ring crossing.
+
+Level bench too short at ff_hot
+-------------------------------
+
+The ``level`` bench first ran for 3.5 us, which held two whole skip periods after the rail sink's last pulse at tt and ss_cold, but at ff_hot and code 01 (``signoff sim signoff/budboost.toml level --corner ff_hot --at code=1``) the measure stopped with "1 whole skip period after the rail settled and the sink stopped, 2 are needed". The release reads as a code change from the cleared code 00, so the sink pulses on the samples above the trip for the 32 samples of the settle window, which end about 2.1 us after ``en`` at ff_hot, and a skip period at 4.5 V there is about 0.54 us, because the pump's open-circuit rail is highest at ff_hot and each cycle lifts the rail the most. The bench now runs for 4 us, which leaves 0.35 us or more after the second whole period at every corner and code.
