@@ -40,10 +40,10 @@ if code < 0 | code > 3 | code <> floor(code)
   quit 1
 end
 
-* Sweep the rail up through the trip, from under the lowest level, in steps of 1 mV
+* Sweep the rail up through the trip, from under the lowest level to well over the highest, in steps of 1 mV
 let trip = -1
 let i_trip = 1
-dc Vrail 3.0 6.0 1m
+dc Vrail 3.0 7.0 1m
 meas dc trip when v(below)=$&vmid fall=1
 if trip < 0
   echo "error: below never falls in the rail sweep"

@@ -48,7 +48,7 @@ The comparator always watches the same tap against the 1.2 V reference. Below th
 
 When the code steps down, the rail is above the new trip and the pump stays off. The controller sets `discharge` at the first falling clock edge after the new code reaches the divider, and `bb_dis` then sinks 260 to 460 uA from the rail through a res_high_po resistor and an nfet_g5v0d10v5 switch. The divider tap follows a new code with a time constant of about 0.5 us, so for 32 clock periods after a change the sink runs on every falling-edge sample that finds the rail above the trip and stops on one that finds it below. After those 32 periods it runs until the first sample that finds the rail below the new trip, and regulation goes on from there. When the code steps up, the rail is below the new trip at every sample, so `discharge` is set for one clock period only and the pump runs every cycle until the rail reaches the new level. The sink never runs while `en` is low.
 
-When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, and the rail dips from its last peak by 155 to 174 mV. All five switching on at once take about 500 pC, and the rail dips by 0.69 to 0.77 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.61 to 1.13 us. These dips were read from the `outputs` runs at the three corners of the CI run named under Results. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low.
+When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The pull-down lets go of the gate only once the driver's level shifter has turned the pull-up on, so a command that is high while the rail starts from 0 V leaves the gate at vss until the rail reaches about 1.0 to 1.3 V and then lets it follow the rail. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, and the rail dips from its last peak by 155 to 174 mV. All five switching on at once take about 500 pC, and the rail dips by 0.69 to 0.77 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.61 to 1.13 us. These dips were read from the `outputs` runs at the three corners of the CI run named under Results. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low. `en` may fall at any phase of the ring: the enable gate of the oscillator keeps its inner nodes within 0.13 V of the rails, so no junction there is forward-biased.
 
 ## Results
 
