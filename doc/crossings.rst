@@ -399,3 +399,25 @@ The enable gate of ``bb_osc`` and the pull-down gate of ``bb_drv`` were changed 
      - rise 78.9 ns, fall 62.5 ns, 14.1 mV, 1.03 V
 
 Every case is met. The ring is 0.2 to 0.9% faster than with the old enable gate, and X4 stays the slowest ring, 4.8% above the 12 MHz lower end.
+
+Whole-circuit decks at the fast-ring crossing
+---------------------------------------------
+
+The simulator tolerance comparison of the design notes ran the whole-circuit decks at ff_hot with VDD 1.62 V, the crossing of the fastest ring, at the sign-off's ``reltol=1e-4``, on the decks of commit 2c7fe2e (``modes`` then ran 9.3 us and ``outputs`` 6.5 us, each a little longer than now). Each was run as ``signoff sim signoff/budboost.toml BENCH --corner ff_hot --at vdd=1.62``, and the controller replay was clean in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - Figures
+   * - ``regulate``
+     - mean 4.988 V, ripple 89.6 mV, 0.406 mW, gate stress 5.04 V, junction forward 0.12 V
+   * - ``switchon``
+     - rise 76.0 ns, recovery 0 us, gate stress 5.10 V, junction forward 0.13 V
+   * - ``outputs``
+     - output 0 rise 77.0 ns, recovery of all five 0.41 us, slowest load to 90% 237 ns, no wrong output, gate stress 5.06 V, junction forward 0.13 V
+   * - ``modes``
+     - 5.0 V level -0.65%, ripple 84.9 mV; 3.5 V level +0.91%, ripple 215.5 mV; steps 1.65 us down and 0.68 us up; gate stress 5.02 V, junction forward 0.16 V
+
+Every case is met. The ``level`` runs at this crossing stopped at the start with an ngspice error, because their run folders were named with a semicolon, and the ``enable`` runs were not made, so neither bench has a crossing run.

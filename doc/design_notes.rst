@@ -254,4 +254,188 @@ The first cut of the ``modes`` bench that holds only 00, 11 and 00 stepped down 
 Level bench too short at ff_hot
 -------------------------------
 
-The ``level`` bench first ran for 3.5 us, which held two whole skip periods after the rail sink's last pulse at tt and ss_cold, but at ff_hot and code 01 (``signoff sim signoff/budboost.toml level --corner ff_hot --at code=1``) the measure stopped with "1 whole skip period after the rail settled and the sink stopped, 2 are needed". The release reads as a code change from the cleared code 00, so the sink pulses on the samples above the trip for the 32 samples of the settle window, which end about 2.1 us after ``en`` at ff_hot, and a skip period at 4.5 V there is about 0.54 us, because the pump's open-circuit rail is highest at ff_hot and each cycle lifts the rail the most. The bench now runs for 4 us, which leaves 0.35 us or more after the second whole period at every corner and code.
+The ``level`` bench first ran for 3.5 us, which held two whole skip periods after the rail sink's last pulse at tt and ss_cold, but at ff_hot and code 01 (``signoff sim signoff/budboost.toml level --corner ff_hot --at code=1``) the measure stopped with "1 whole skip period after the rail settled and the sink stopped, 2 are needed". The release reads as a code change from the cleared code 00, so the sink pulses on the samples above the trip for the 32 samples of the settle window, which end about 2.1 us after ``en`` at ff_hot, and a skip period at 4.5 V there is about 0.54 us, because the pump's open-circuit rail is highest at ff_hot and each cycle lifts the rail the most. The bench now runs for 4 us, and in the run of ``.ci/run`` on commit ec996aa the trip that ends the second whole period came 0.47 us (ff_hot, code 01) to 1.39 us (tt, code 01) before the end of the run.
+
+Sign-off time
+-------------
+
+The programmable rail made every whole-circuit run two to three times slower, and ``.ci/run`` took 63 to 83 minutes on 8 cores. Before any change, ``.ci/run`` was run on a clean clone of commit 44ec91c (``CI=true HOME=$(mktemp -d) bash .ci/run`` under ``/usr/bin/time``). It took 69.3 minutes and 329.5 core-minutes (user and system time of every process that it started), and failed only the lock check, because the locked limits had changed since that commit. Its spec check took 3154 s and its fault check 976 s. Small runs of this work, at most four at a time, shared the machine with it. The run times below come from ``python3 tools/run_times.py build/signoff/budboost build/signoff/bb_pump``, which takes each run from the time its command file was written to the time its last log was written, so they are wall times of runs that shared 8 cores.
+
+.. list-table:: Runs of the clean-clone CI run of commit 44ec91c, wall seconds
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot, VDD 1.62 V
+   * - ``startup`` (8 us)
+     - 2054
+     - 2402
+     - 1691
+     - 1489
+   * - ``model`` (block runs and an 8.4 us transistor run beside them)
+     - 2103
+     - 2430
+     - 1754
+     -
+   * - ``modes`` (11.6 us)
+     - 1751
+     - 1725
+     - 1445
+     -
+   * - ``outputs`` (6.5 us)
+     - 1511
+     - 1476
+     - 1315
+     -
+   * - ``switchon`` (8 us)
+     - 1317
+     - 1223
+     - 1277
+     -
+   * - ``regulate`` (6 us)
+     - 1076
+     - 1067
+     - 1008
+     -
+   * - Fault check: ``startup`` for the comparator slip, ``outputs`` for the five-output slip
+     - 657, 523
+     - 558
+     - 441
+     -
+   * - ``pump`` of ``signoff/bb_pump.toml``
+     - 284
+     - 244
+     - 277
+     -
+
+The rest took little: ``flow`` 161 s, ``logic`` 27 s, the 90 ``offset`` samples 71 s together, the 12 ``div`` runs 11 to 16 s each, and the pump core's DRC, LVS and extraction 18 s. The 148 runs add up to 561 run-minutes. The two configurations started 14 runs at once, and the model bench ran a second ngspice process beside its block runs at each corner, so 17 ngspice processes shared the 8 cores for the first 20 minutes (sampled every 10 s with ``ps``). One whole-circuit ngspice process held 0.6 to 1.9 GB while it ran and up to 6.6 GB as an 8 us run ended and wrote its raw file, and all of them together held at most 18.6 GB of the machine's 23 GB.
+
+The sign-off was then changed as follows, with no row, corner, sample or fault cut. The model is compared on the start-up run: ``startup`` is a command bench that runs the transistors from zero with output 0 on into regulation, then the block decks and the model from the transistors' own rail at their first pump edge, one ngspice process at a time, so the model bench's 8.4 us transistor run and its passive-rail run are gone. The short ``model`` bench runs the block decks and the model from a fixed rail of 4.5 V, with no whole-circuit run, and its mean rail catches the planted comparator slip. The five-output slip is caught by the ``enable`` bench (2.15 us) at tt, and the ``outputs`` deck holds outputs 1 to 4 on from its threshold (5.8 us). ``modes`` holds 00, 11 and 00 (8.8 us), and 4.5 and 4.0 V are judged in the ``level`` bench (4 us). The start-up runs 6.5 us, its settled rail taken over 5 to 6.5 us; its first trip came 4.36 us after ``en``, 4.56 us into the run, at ss_cold. The pump decks run at the whole-circuit step limit of 0.5 ns and the model's trip deck in 1 mV steps, which took the ``model`` bench at tt from 201 s to 131 s. The two configurations run at most ``nproc`` ngspice processes at once, and the own rows of the longest benches come first, so their runs start early. The tolerance was not changed (next note).
+
+.. list-table:: Runs of the clean-clone CI run of commit ec996aa, wall seconds, at most 8 at once
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot, VDD 1.62 V
+   * - ``startup`` (6.5 us, block decks and model)
+     - 1145
+     - 1384
+     - 899
+     - 992
+   * - ``modes`` (8.8 us)
+     - 1242
+     - 1305
+     - 1163
+     -
+   * - ``outputs`` (5.8 us)
+     - 870
+     - 978
+     - 832
+     -
+   * - ``level`` (4 us), codes 01 and 10
+     - 634, 540
+     - 683, 605
+     - 626, 514
+     -
+   * - ``switchon`` (8 us)
+     - 644
+     - 660
+     - 536
+     -
+   * - ``regulate`` (6 us)
+     - 495
+     - 508
+     - 421
+     -
+   * - ``enable`` (2.15 us)
+     - 465
+     - 411
+     - 364
+     -
+   * - ``model`` (block decks and the model alone)
+     - 129
+     - 114
+     - 120
+     -
+   * - Fault check: ``enable`` for the five-output slip, ``model`` for the comparator slip
+     - 757, 119
+     - 760, 201
+     - 422, 143
+     -
+   * - ``pump`` of ``signoff/bb_pump.toml``
+     - 258
+     - 82
+     - 177
+     -
+
+That run took 74.1 minutes and 361.8 core-minutes, with at most 8 ngspice processes at once by ``ps`` every 5 s; its spec check took 3225 s and its fault check 1196 s, of which the five-output slip's three ``enable`` runs, one after another on the one core that the sign-off gave that fault, took most. That fault now fails ``enable_outputs_follow_tt``, so it reruns one run. The runs add up to 382 run-minutes, and one whole-circuit ngspice process held up to 4.7 GB, at the end of a ``startup`` run. It is slower than before, not faster, although it simulates about 150 us of whole circuit against about 181 us, because every run took longer a microsecond: ``regulate`` at tt took 495 s against 439 s, and ``switchon`` at tt 644 s against 448 s, in a batch of eight runs at once of the same decks and netlists earlier that day (the tolerance comparison below), so a run's time on this machine moves by up to 44% with the day. The budget is not met, and ``signoff/pending`` holds its row with these figures and the attempts.
+
+Simulator tolerance of the whole-circuit runs
+---------------------------------------------
+
+A looser tolerance was tried on every whole-circuit deck before any change of setting, with ``.options`` in ``benches/supplies.sp``, which every whole-circuit deck and no block deck includes. Each deck ran at ``reltol=1e-4`` (the sign-off's setting) and at the setting tried, at tt, ss_cold, ff_hot and the fast-ring crossing (ff_hot with VDD 1.62 V), eight runs at a time on 8 cores, in two copies of the project that differed only in that line. A setting stands if every mean agrees within 2 mV, every ripple, peak (stress and junction figures among them), power and energy within 5%, every time within 2%, every count of skip periods or wrong outputs exactly, and if the controller replay is clean in every run. ``tools/tolerance.py`` compares the figures of two run folders. The decks were those of commit 2c7fe2e, before the start-up, five-output and code-step decks were shortened.
+
+.. list-table:: ``reltol=1e-3`` against ``reltol=1e-4``, CPU seconds of each run and the verdict
+   :header-rows: 1
+
+   * - Deck and condition
+     - 1e-4
+     - 1e-3
+     - Verdict at 1e-3
+   * - ``startup`` tt
+     - 1077
+     - 743
+     - inside
+   * - ``startup`` ss_cold
+     - 1221
+     - 651
+     - ``junction_forward`` 0.175 V against 0.185 V (-5.5%)
+   * - ``startup`` ff_hot
+     - 884
+     - 
+     - void: 7 controller flop faults (``below_sample`` changed at the first rising edge after ``en``)
+   * - ``startup`` fast-ring crossing
+     - 904
+     - 656
+     - inside
+   * - ``switchon`` tt
+     - 448
+     - 412
+     - inside
+   * - ``switchon`` ss_cold
+     - 453
+     - 286
+     - ``junction_forward`` 0.186 V against 0.204 V (-8.8%)
+   * - ``switchon`` ff_hot
+     - 475
+     - 
+     - void: 4 controller flop faults (``release_sync`` changed 33 ns after its clock edge)
+   * - ``outputs`` ss_cold
+     - 889
+     - 578
+     - ``junction_forward`` 0.185 V against 0.204 V (-9.1%)
+   * - ``modes`` tt
+     - 972
+     - 
+     - void: 2 controller flop faults (``settle_count0`` and ``settle_count1`` at one falling edge)
+   * - ``modes`` ss_cold
+     - 998
+     - 542
+     - ``junction_forward`` 0.185 V against 0.204 V (-9.5%)
+   * - ``modes`` ff_hot
+     - 867
+     - 
+     - void: 157 controller flop faults
+   * - ``modes`` fast-ring crossing
+     - 947
+     - 
+     - void: 11 controller flop faults
+
+``reltol=1e-3`` therefore does not stand: its runs took 0.54 to 0.92 of the CPU time, but five of the twelve pairs that ran had flops that changed state against the replay, at ff_hot and at the fast-ring crossing, where the earlier flips of the first whole-circuit review were also found, and four of the seven clean pairs read the largest junction forward bias 5 to 10% low. That bias is the overshoot of ``phase_b`` above VDD for about a nanosecond at a pump edge, and the looser tolerance takes longer steps across it. Its remaining runs were stopped once the verdict was plain.
+
+A short piece of ``modes`` at ss_cold (``--at t_stop=0.6e-6``, which holds the first such overshoot at 0.276 us) was then run at five more settings to look for one that keeps that peak: ``reltol=1e-3 trtol=1`` took 0.93 of the CPU time of 1e-4 and read the peak 0.8% low, ``reltol=1e-3 trtol=3`` 0.77 and 2.6% low, ``reltol=3e-4`` 0.84 and 2.3% low, ``reltol=5e-4`` 0.75 and 3.9% low, and ``reltol=1e-3 method=trap`` 0.45 and 18.7% low. ``reltol=1e-3 trtol=3`` was run on whole decks next: ``modes`` at ss_cold took 905 s against 998 s and ``startup`` at ff_hot 836 s against 884 s, both inside every tolerance, but ``switchon`` at ss_cold took 490 s against 453 s and read the junction 5.1% low. A setting that keeps the peaks takes nearly the CPU time of 1e-4 on whole decks, so the sign-off keeps ``method=gear reltol=1e-4`` and the 0.5 ns step limit.

@@ -162,7 +162,7 @@ The five-output circuit was reviewed from a clean-clone CI run and four runs out
      - No whole-circuit bench let ``en`` fall with the rail up. At tt with all five outputs on and ``en`` low for 0.5 us the loads fell and recovered, but the ring's enable-gate node ``xosc.m1`` fell 0.283 V below vss, and held out at ss_cold it fell 0.325 V below, over the 0.3 V junction limit.
      - major
      - The ``enable`` bench starts at the threshold, switches the five commands on 150 ns apart, turns output 1 off again and holds ``en`` low for 0.5 us with four outputs on. An output must follow its command while ``en`` is high and be low while ``en`` is low. The enable gate of ``bb_osc`` has its ``en`` devices at the smallest size and a MOS capacitor on ``m1``, and the ``osc_kick`` bench lets ``en`` fall at every phase of the ring.
-     - Own rows ``enable_outputs_follow``, ``gate_stress_enable``, ``drain_stress_enable`` and ``junction_forward_enable`` at every corner; ``osc_enable_kick`` (at most 300 mV, every corner); ``tests/test_measure.py`` (a load left on while ``en`` is low, a shared command).
+     - Own rows ``enable_outputs_follow``, ``gate_stress_enable``, ``drain_stress_enable`` and ``junction_forward_enable`` at every corner, and ``enable_outputs_follow_tt``, which the planted five-output slip fails; ``osc_enable_kick`` (at most 300 mV, every corner); ``tests/test_measure.py`` (a load left on while ``en`` is low, a shared command).
    * - R24
      - ``make signoff`` ran the whole circuit with 12 jobs beside the pump core with 2: 14 one-thread ngspice runs, and 17 processes with the model bench's second run, on 8 cores, so run times no longer described a run on its core.
      - minor

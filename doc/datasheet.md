@@ -48,55 +48,60 @@ The comparator always watches the same tap against the 1.2 V reference. Below th
 
 When the code steps down, the rail is above the new trip and the pump stays off. The controller sets `discharge` at the first falling clock edge after the new code reaches the divider, and `bb_dis` then sinks 260 to 460 uA from the rail through a res_high_po resistor and an nfet_g5v0d10v5 switch. The divider tap follows a new code with a time constant of about 0.5 us, so for 32 clock periods after a change the sink runs on every falling-edge sample that finds the rail above the trip and stops on one that finds it below. After those 32 periods it runs until the first sample that finds the rail below the new trip, and regulation goes on from there. When the code steps up, the rail is below the new trip at every sample, so `discharge` is set for one clock period only and the pump runs every cycle until the rail reaches the new level. The sink never runs while `en` is low.
 
-When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The pull-down lets go of the gate only once the driver's level shifter has turned the pull-up on, so a command that is high while the rail starts from 0 V leaves the gate at vss until the rail reaches about 1.0 to 1.3 V and then lets it follow the rail. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, and the rail dips from its last peak by 155 to 174 mV. All five switching on at once take about 500 pC, and the rail dips by 0.69 to 0.77 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.61 to 1.13 us. These dips were read from the `outputs` runs at the three corners of the CI run named under Results. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low. `en` may fall at any phase of the ring: the enable gate of the oscillator keeps its inner nodes within 0.13 V of the rails, so no junction there is forward-biased.
+When a switch command rises, its driver charges the 20 pF gate from the rail in about 75 ns. The pull-down lets go of the gate only once the driver's level shifter has turned the pull-up on, so a command that is high while the rail starts from 0 V leaves the gate at vss until the rail reaches about 1.0 to 1.3 V and then lets it follow the rail. The reservoir supplies that charge at once, the comparator trips while the gate is still rising, and the pump runs until the rail is back above the trip. The five outputs share the rail and nothing else, so each follows its own command whatever the others do. One output switching on while the other four are on takes 100 pC from about 630 pF of rail capacitance, and the rail falls by 155 to 209 mV from its highest point in the 0.3 us before the command to its lowest in the 0.3 us after. All five switching on at once take about 500 pC, and the rail falls by 0.67 to 0.74 V before the pump, running without a break, brings it back within 3% of its prior mean in 0.59 to 1.10 us. These dips were read from the `outputs` runs at the three corners of the CI run named under Results. Each gate then follows the rail, so it reaches 90% of the rail's prior mean once the rail does. When `en` falls, the clock stops low, every controller flop clears, the pump stops and every load is pulled low. `en` may fall at any phase of the ring: the enable gate of the oscillator keeps its inner nodes within 0.13 V of the rails, so no junction there is forward-biased.
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit a13a80b, which ran `signoff run signoff/budboost.toml` and `signoff run signoff/bb_pump.toml`, both ending in `SIGNOFF PASS`. The netlist column says what was simulated. "Extracted" means that the drawn pump core was simulated from its extraction with capacitance, the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp, bb_dis and the five bb_drv from their schematics with estimated wire loads. "Model" means `model/bb_model.sv` in Icarus. Every whole-circuit bench runs at code 00 unless it names a code, and every bench that starts at the comparator's threshold holds `en` low until 10 ns after the supplies are up.
+The figures below come from the spec check of the run of `.ci/run` on a clean clone of commit ec996aa, which passed all 73 items of `signoff run signoff/budboost.toml` and every check of `signoff run signoff/bb_pump.toml`. The netlist column says what was simulated. "Extracted" means that the drawn pump core was simulated from its extraction with capacitance, the controller from the kit's cells extracted from their layout, and bb_osc, bb_nol, bb_div, bb_cmp, bb_dis and the five bb_drv from their schematics with estimated wire loads. "Model" means `model/bb_model.sv` in Icarus. Every whole-circuit bench runs at code 00 unless it names a code, and every bench that starts at the comparator's threshold holds `en` low until 10 ns after the supplies are up. The `startup` bench starts from all nodes at zero with output 0 commanded on and loaded, `en` rising at 200 ns, and runs 6.5 us into regulation. Every whole-circuit run is void if any of the controller's 16 flops differs from a replay of the RTL from the run's own `en`, `below`, `sel0` and `sel1` at every clock edge.
 
 | Parameter | Bench | Netlist | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|---|
-| Settled rail after start-up | startup | extracted | 4.956 (tt) | 4.956 | 5.016 (ff_hot) | 4.75 to 5.25 | V |
-| Enable to rail above 4.75 V | startup | extracted | 1.41 (ff_hot) | 1.95 | 3.90 (ss_cold) | at most 6 | us |
-| Mean rail over whole skip periods | regulate | extracted | 4.965 (ss_cold) | 4.975 | 4.990 (ff_hot) | 4.75 to 5.25 | V |
-| Ripple, peak to peak | regulate | extracted | 57.0 (ss_cold) | 77.1 | 97.0 (ff_hot) | at most 250, stretch 100 | mV |
+| Settled rail after start-up, average over 5 to 6.5 us | startup | extracted | 4.953 (ss_cold) | 4.978 | 4.997 (ff_hot) | 4.75 to 5.25 | V |
+| Enable to rail above 4.75 V | startup | extracted | 1.52 (ff_hot) | 2.04 | 4.08 (ss_cold) | at most 6 | us |
+| Mean rail over whole skip periods | regulate | extracted | 4.965 (ss_cold) | 4.975 | 4.991 (ff_hot) | 4.75 to 5.25 | V |
+| Ripple, peak to peak | regulate | extracted | 55.7 (ss_cold) | 75.5 | 97.2 (ff_hot) | at most 250, stretch 100 | mV |
 | Rail trip, one sigma of 30 mismatch samples | offset | schematic | 10.6 (ff_hot) | 11.0 | 11.5 (ss_cold) | at most 83.3 | mV |
 | Recovery after switch-on, to 3% | switchon | extracted | 0 | 0 | 0 | at most 5 | us |
 | Load rise, 10 to 90% | switchon | extracted | 66.9 (ss_cold) | 74.1 | 79.3 (ff_hot) | at most 200 | ns |
-| Regulation power, output 0 on | regulate | extracted | | 0.407 | | at most 1.1 | mW |
+| Regulation power, output 0 on | regulate | extracted | | 0.408 | | at most 1.1 | mW |
 | Energy of one on-off cycle | switchon | extracted | | 0.60 | | | nJ |
 | Largest gate-to-terminal voltage | startup, regulate, switchon | extracted | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
-| Largest drain-to-source voltage | startup, regulate, switchon | extracted | | | 5.12 (ff_hot, switchon) | at most 10.5 | V |
-| Model mean rail less the transistors' | model | model and extracted | 12.4 (tt) | 12.4 | 14.1 (ff_hot) | at most 60 | mV |
-| Model enable-to-4.75 V time less the transistors', in % of theirs | model | model and extracted | 3.8 (tt) | 3.8 | 4.4 (ff_hot) | at most 10 | % |
-| Enable to rail above 4.75 V, ff_hot with VDD 1.62 V | startup | extracted | | | 1.00 | at most 6 | us |
-| Settled rail, ff_hot with VDD 1.62 V | startup | extracted | | | 5.009 | 4.75 to 5.25 | V |
-| Largest forward bias of a drain or source junction | startup, regulate, switchon, outputs, modes | extracted | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
+| Largest drain-to-source voltage | startup, regulate, switchon | extracted | | | 5.11 (ff_hot, switchon) | at most 10.5 | V |
+| Model mean rail less the transistors' | startup | model and extracted | 18.6 (tt) | 18.6 | 29.5 (ss_cold) | at most 60 | mV |
+| Model enable-to-4.75 V time less the transistors', in % of theirs | startup | model and extracted | 3.9 (tt) | 3.9 | 4.4 (ss_cold) | at most 10 | % |
+| Model mean rail from a fixed rail of 4.5 V, output 0 on | model | model | 4.967 (ss_cold) | 4.977 | 4.994 (ff_hot) | 4.75 to 5.25 | V |
+| Enable to rail above 4.75 V, ff_hot with VDD 1.62 V | startup | extracted | | | 1.04 | at most 6 | us |
+| Settled rail, ff_hot with VDD 1.62 V | startup | extracted | | | 4.993 | 4.75 to 5.25 | V |
+| Largest forward bias of a drain or source junction | every whole-circuit bench | extracted | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
+| Largest excursion of an oscillator node past a rail, `en` edges at every phase | osc_kick | schematic | 119.7 (tt) | 119.7 | 127.2 (ss_cold) | at most 300 | mV |
+| Load below vss while the rail ramps from 0 V with the command on | drv | schematic | 12.6 (ss_cold) | 13.7 | 14.1 (ff_hot) | at most 100 | mV |
 | Pump output with 25 uA of load, clocked without a break | pump | extracted | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
 
-A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.025 V, a lowest mean rail less three sigma of 4.931 V, and a total power at tt of 0.413 mW (regulation with output 0 on, plus one on-off cycle's energy at 10 kHz). The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells. The regulation power at tt was 0.366 mW before the level code and is 0.407 mW with it; the runs do not break the difference down by block. The model's mean rail is 12 to 14 mV over the transistors' because the transistors' first trips after start-up come early (see the model below).
+A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.025 V, a lowest mean rail less three sigma of 4.931 V, and a total power at tt of 0.414 mW (regulation with output 0 on, plus one on-off cycle's energy at 10 kHz). The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells. The model's mean rail is 19 to 30 mV over the transistors' because the transistors' first trips after start-up come early (see the model below).
 
 ### Five outputs
 
-The `outputs` bench starts at the comparator's threshold with every output off and `en` rising 10 ns after the supplies. Outputs 1 to 4 switch on at 0.3 us, output 0 switches on alone at 2.0 us, all five switch off at 3.2 us and on again at once at 3.7 us, and the run ends at 6.5 us. Every load carries 20 pF, and 20 uA while its command is high. The prior mean of an event is the midpoint of the rail at the start of the last regulation burst before it and the rail's peak from there to the event. An output is wrong when it is below 90% of the rail while commanded on, or above 10% of VDD while commanded off, at 20 ns before each event or at the end of the run.
+The `outputs` bench starts at the comparator's threshold with outputs 1 to 4 commanded on and their loads at the rail, output 0 off, and `en` rising 10 ns after the supplies. Output 0 switches on alone at 1.3 us, all five switch off at 2.5 us and on again at once at 3.0 us, and the run ends at 5.8 us. Every load carries 20 pF, and 20 uA while its command is high. The prior mean of an event is the midpoint of the rail at the start of the last regulation burst before it and the rail's peak from there to the event. An output is wrong when it is below 90% of the rail while commanded on, or above 10% of VDD while commanded off, at 20 ns before each event or at the end of the run, once VDD is up.
 
 | Parameter | Netlist | Min | Typ (tt) | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output 0 rise, 10 to 90%, outputs 1 to 4 on | extracted | 67.7 (ss_cold) | 71.5 | 81.6 (ff_hot) | at most 200 | ns |
-| Recovery after output 0 switches on, to 3% | extracted | 0 | 0 | 0 | at most 5 | us |
-| Recovery after all five switch on at once, to 3% | extracted | 0.61 (ff_hot) | 0.62 | 1.13 (ss_cold) | at most 5 | us |
-| Slowest output, command to 90% of the prior mean, all five at once | extracted | 320 (tt) | 320 | 448 (ss_cold) | at most 1000 | ns |
-| Highest voltage of an off output while others switch | extracted | | 0.004 | 0.022 (ss_cold) | at most 100 | mV |
+| Output 0 rise, 10 to 90%, outputs 1 to 4 on | extracted | 67.7 (ss_cold) | 73.9 | 81.5 (ff_hot) | at most 200 | ns |
+| Recovery after output 0 switches on, to 3% | extracted | 0 | 0.10 | 0.10 (tt) | at most 5 | us |
+| Recovery after all five switch on at once, to 3% | extracted | 0.59 (ff_hot) | 0.60 | 1.10 (ss_cold) | at most 5 | us |
+| Slowest output, command to 90% of the prior mean, all five at once | extracted | 307 (tt) | 307 | 430 (ss_cold) | at most 1000 | ns |
+| Highest voltage of an off output while others switch | extracted | | 0.004 | 0.023 (ss_cold) | at most 100 | mV |
 | Outputs whose state differs from their command | extracted | 0 | 0 | 0 | 0 | |
 | Regulation power with five on, plus five on-off cycles at 10 kHz | extracted | | 1.45 | | at most 2.0 | mW |
-| Largest gate-to-terminal voltage | extracted | | | 5.03 (ff_hot) | at most 5.5 | V |
-| Largest drain-to-source voltage | extracted | | | 5.04 (ff_hot) | at most 10.5 | V |
+| Largest gate-to-terminal voltage | extracted | | | 5.05 (ff_hot) | at most 5.5 | V |
+| Largest drain-to-source voltage | extracted | | | 5.06 (ff_hot) | at most 10.5 | V |
 
 At tt the five outputs take 1.39 mW in regulation and 6.1 nJ for one on-off cycle of all five.
 
+The `enable` bench starts at the threshold with every output off, switches the five commands on 150 ns apart from 0.2 us, switches output 1 off again at 0.95 us, and holds `en` low from 1.1 to 1.6 us with four outputs commanded on; the run ends at 2.15 us. An output is wrong when it disagrees with its command while `en` is high, or is above 10% of VDD while `en` is low, at 20 ns before each command or `en` edge or at the end of the run. No output was wrong at any corner, the largest gate-to-terminal and drain-to-source voltages were 5.03 V (ff_hot), and the largest junction forward bias 0.20 V (tt), with the enable gate's inner nodes well inside it.
+
 ### Programmable rail
 
-The `div` bench steps the rail from 96.5% to 98.5% of each level, under the trip, with the divider's tap switches set for the code and the comparator's input as the tap's load, and the `dis` bench sweeps the rail from 3.5 to 5.0 V under the sink with `en` and `dis` high, with each low, and switches `dis` on a 5.0 V rail. The figures below come from the same run of `.ci/run` on commit a13a80b, on schematics; `signoff sim signoff/budboost.toml div` and `dis` at each corner on commit e016343 gave the same figures.
+The `div` bench steps the rail from 96.5% to 98.5% of each level, under the trip, with the divider's tap switches set for the code and the comparator's input as the tap's load, and the `dis` bench sweeps the rail from 3.5 to 5.0 V under the sink with `en` and `dis` high, with each low, and switches `dis` on a 5.0 V rail. The figures below come from the same run of `.ci/run` on commit ec996aa, on schematics.
 
 | Parameter | Code | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -122,71 +127,72 @@ The `div` bench steps the rail from 96.5% to 98.5% of each level, under the trip
 | `dis` rise to 90% of the sink current | | 1.31 | 2.41 | 0.84 | at most 20 | ns |
 | `dis` fall to 10% of the sink current | | 2.48 | 3.18 | 1.90 | at most 20 | ns |
 
-The `modes` bench starts at the comparator's threshold with all five outputs commanded on, every load at 20 pF and 20 uA, and `en` rising 10 ns after the supplies, so all five loads charge at once when `en` rises. It holds code 00 to 2.2 us, 11 to 5.9 us, 00 to 8.6 us, 01 to 10.1 us and 10 to the end at 11.6 us. Each level is judged in the first window that its code holds, over the whole skip periods between the first and the last comparator trip after the rail has come within 5% of the level and stayed there. The step times run from the code edge until the rail is within 5% of the new level and stays there. The figures below come from the same run of `.ci/run` on commit a13a80b, on the extracted netlist; `signoff sim signoff/budboost.toml modes` at each corner on commit e016343 gave the same figures.
+The `modes` bench starts at the comparator's threshold with all five outputs commanded on and their loads at the rail, and `en` rising 10 ns after the supplies. It holds code 00 to 1.5 us, 11 to 6.2 us and 00 again to the end at 8.8 us. The `level` bench holds code 01 or 10 from the start of the run, from the threshold of that code with all five outputs on, for 4 us. Each level is judged over at least two whole skip periods between comparator trips, from the later of the rail coming within 5% of the level and staying there and the rail sink's last pulse. In the `level` bench the release reads as a code change from the code 00 that `en` low leaves, so the sink runs on the samples above the trip for the 32 samples after it. The step times run from the code edge until the rail is within 5% of the new level and stays there. The figures below come from the same run of `.ci/run` on commit ec996aa, on the extracted netlist.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Mean rail less the level, code 00 (5.0 V) | -0.99 | -1.19 | -0.75 | -5 to 5 | % |
-| Mean rail less the level, code 01 (4.5 V) | 2.10 | 2.76 | 1.80 | -5 to 5 | % |
-| Mean rail less the level, code 10 (4.0 V) | 2.72 | 3.10 | 1.88 | -5 to 5 | % |
-| Mean rail less the level, code 11 (3.5 V) | 1.72 | 2.20 | 0.95 | -5 to 5 | % |
-| Ripple, code 00 | 64.8 | 39.1 | 94.1 | at most 250 | mV |
-| Ripple, code 01 | 175.9 | 155.6 | 232.2 | at most 250 | mV |
-| Ripple, code 10 | 113.2 | 88.2 | 182.3 | at most 250 | mV |
-| Ripple, code 11 | 164.3 | 168.6 | 193.5 | at most 250 | mV |
-| Step 00 to 11, code edge to within 5% of 3.5 V | 2.00 | 2.25 | 1.67 | at most 5 | us |
-| Step 11 to 00, code edge to within 5% of 5.0 V | 1.23 | 2.37 | 1.03 | at most 5 | us |
-| Largest gate-to-terminal voltage | 5.01 | 5.00 | 5.02 | at most 5.5 | V |
-| Largest drain-to-source voltage | 5.05 | 5.00 | 5.05 | at most 10.5 | V |
-| Largest forward bias of a drain or source junction | 0.20 | 0.20 | 0.17 | at most 0.3 | V |
+| Mean rail less the level, code 00 (5.0 V), `modes` | -0.91 | -1.12 | -0.85 | -5 to 5 | % |
+| Mean rail less the level, code 01 (4.5 V), `level` | -0.46 | -0.61 | -0.27 | -5 to 5 | % |
+| Mean rail less the level, code 10 (4.0 V), `level` | -0.14 | -0.21 | -0.11 | -5 to 5 | % |
+| Mean rail less the level, code 11 (3.5 V), `modes` | 0.99 | 1.58 | 0.80 | -5 to 5 | % |
+| Ripple, code 00 | 61.8 | 41.4 | 87.3 | at most 250 | mV |
+| Ripple, code 01 | 79.2 | 60.0 | 98.6 | at most 250 | mV |
+| Ripple, code 10 | 102.0 | 75.7 | 109.9 | at most 250 | mV |
+| Ripple, code 11 | 188.5 | 182.4 | 173.1 | at most 250 | mV |
+| Step 00 to 11, code edge to within 5% of 3.5 V | 1.99 | 2.35 | 1.67 | at most 5 | us |
+| Step 11 to 00, code edge to within 5% of 5.0 V | 1.26 | 2.40 | 1.13 | at most 5 | us |
+| Largest gate-to-terminal voltage, `modes` | 5.01 | 5.00 | 5.01 | at most 5.5 | V |
+| Largest drain-to-source voltage, `modes` | 5.05 | 5.01 | 5.02 | at most 10.5 | V |
+| Largest forward bias of a drain or source junction, `modes` and `level` | 0.20 | 0.20 | 0.17 | at most 0.3 | V |
 
-The windows of codes 01 and 10 last 1.5 us, shorter than the 32 samples of the settle window after a code change (1.6 us at tt, 2.2 us at ss_cold), so in them the sink still runs on every sample that finds the rail above the trip and the pump on every sample that finds it below. The rail steps down to the new level in sink pulses of one clock period, and the ripple there holds the sink's steps as well as the pump's, which is why it is largest at 4.5 V and at ff_hot, where the sink is strongest. The means sit 1 to 3% over the level because the trip is at 99% of the level and the rail rises by a whole pump cycle above it. Over the longer windows of the model's record (see below) the mean rail is within 0.4% of each level. The 3.5 V window at tt and ss_cold and the 4.0 V window at every corner hold one whole skip period, the others two or three. In each run `discharge` stays low at code 00 until the first code change, every code flop changes only at its own clock edge, and `tap_sel` follows the synchronised code with one switch on at a time, all four off for under 1 ns at each change.
+The means at 4.5 and 4.0 V now sit under their levels, because they are taken in steady regulation after the sink's last pulse, where the rail's peaks come one pump cycle over a trip at 99% of the level. The 3.5 V window holds the largest ripple, because one pump cycle lifts the rail by about 0.15 to 0.19 V there. Every level window holds two to five whole skip periods. In each run `discharge` stays low at code 00 until the first code change, every flop follows the replay, and `tap_sel` follows the synchronised code with one switch on at a time.
 
 ## Model
 
-`model/bb_model.sv` is a real-number model of the whole circuit around the controller RTL, on a fixed 0.2 ns step. The oscillator is a clock of the measured period T. On each gated rising edge the pump moves (Voc - Vrail) T / Rout of charge into the rail capacitance, where Voc and Rout are the line through the pump's measured current at two rail levels, 3.0 V and 5.0 V. Between edges the rail falls by Vrail / Rrail, by Vrail / Rsink while `discharge` and `en` are high, and by the current that the drivers pass to their loads. `below` follows the rail one measured delay after it crosses the trip of the code that `tap_sel` selects, and each code has its own measured trip and rail resistance, because only the divider changes with the code. Rsink is fitted through the sink's current at seven rail levels from 3.5 to 5.0 V. Each of the five drivers charges its 20 pF load as a first-order edge with the measured 10 to 90% rise. The rail starts from its passive level, the level that D1 to D4 charge it to before the first pump edge.
+`model/bb_model.sv` is a real-number model of the whole circuit around the controller RTL, on a fixed 0.2 ns step. The oscillator is a clock of the measured period T. On each gated rising edge the pump moves (Voc - Vrail) T / Rout of charge into the rail capacitance, where Voc and Rout are the line through the pump's measured current at two rail levels, 3.0 V and 5.0 V. Between edges the rail falls by Vrail / Rrail, by Vrail / Rsink while `discharge` and `en` are high, and by the current that the drivers pass to their loads. `below` follows the rail one measured delay after it crosses the trip of the code that `tap_sel` selects, and each code has its own measured trip and rail resistance, because only the divider changes with the code. Rsink is fitted through the sink's current at seven rail levels from 3.5 to 5.0 V. Each of the five drivers charges its 20 pF load as a first-order edge with the measured 10 to 90% rise.
 
-The `model` bench takes every parameter from block runs at the corner (the `osc` and `drv` benches, `model/pump_fit.sp`, `model/trip.sp` at every code, `model/rail.sp`, `model/sink.sp`, and `model/startup.sp` stopped at the first pump edge for the passive level). It then runs `model/startup.sp` on the transistors, a start-up from zero with output 0 on that runs on into regulation for 8 us, runs the model through the same conditions, and compares the two enable-to-4.75 V times and the two mean rails over whole skip periods after start-up. Its parameters in the run of `.ci/run` on a clean clone of commit a13a80b were:
+The model is compared with the transistors in the `startup` bench. It first runs the whole circuit from zero with output 0 commanded on, the start-up of the Results table, and then, one ngspice run at a time, takes every parameter from block runs at the corner (the `osc` and `drv` benches, `model/pump_fit.sp`, `model/trip.sp` at every code, `model/rail.sp` and `model/sink.sp`). The model starts from the transistors' own rail at their first pump edge after `en`, runs through the same conditions, and the bench compares the two enable-to-4.75 V times and the two mean rails over whole skip periods after start-up. The short `model` bench takes the same parameters and runs the model alone from a fixed rail of 4.5 V with output 0 on, and judges its mean rail, with no whole-circuit run. The parameters in the run of `.ci/run` on a clean clone of commit ec996aa were:
 
 | Parameter | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Ring period T | 50.1 | 68.7 | 59.4 | ns |
-| Pump current with the rail held at 3.0 V | 1145 | 692 | 1341 | uA |
-| Pump current with the rail held at 5.0 V | 727 | 406 | 769 | uA |
-| Pump line, open-circuit rail Voc | 8.48 | 7.83 | 7.69 | V |
-| Pump line, output resistance Rout | 4.78 | 6.98 | 3.50 | kohm |
-| Passive rail at the first pump edge | 0.73 | 0.22 | 1.52 | V |
+| Ring period T | 50.0 | 68.1 | 59.3 | ns |
+| Pump current with the rail held at 3.0 V | 1147 | 697 | 1343 | uA |
+| Pump current with the rail held at 5.0 V | 727 | 408 | 769 | uA |
+| Pump line, open-circuit rail Voc | 8.46 | 7.83 | 7.68 | V |
+| Pump line, output resistance Rout | 4.76 | 6.94 | 3.48 | kohm |
+| Transistors' rail at their first pump edge, the model's start | 0.73 | 0.21 | 1.52 | V |
 | Rail trip, code 00 | 4.949 | 4.949 | 4.951 | V |
-| Rail trip, code 01 | 4.454 | 4.454 | 4.456 | V |
-| Rail trip, code 10 | 3.959 | 3.959 | 3.961 | V |
-| Rail trip, code 11 | 3.465 | 3.464 | 3.466 | V |
-| Comparator delay, rail rising, 20 mV over, code 00 | 10.7 | 8.2 | 11.2 | ns |
-| Comparator delay, rail falling, 20 mV under, code 00 | 10.0 | 11.2 | 8.0 | ns |
+| Rail trip, code 01 | 4.455 | 4.454 | 4.456 | V |
+| Rail trip, code 10 | 3.960 | 3.959 | 3.961 | V |
+| Rail trip, code 11 | 3.465 | 3.465 | 3.466 | V |
+| Comparator delay, rail rising, 20 mV over, code 00 | 10.8 | 8.3 | 11.3 | ns |
+| Comparator delay, rail falling, 20 mV under, code 00 | 9.9 | 11.1 | 8.0 | ns |
 | Rail capacitance | 552 | 617 | 491 | pF |
 | Rail resistance to ground at rest, code 00 | 1.49 | 1.64 | 1.33 | Mohm |
 | Sink resistance Rsink | 12.16 | 13.42 | 10.91 | kohm |
 | Load current while on | 20.07 | 20.14 | 20.04 | uA |
-| Driver rise into 20 pF | 72.9 | 65.7 | 80.8 | ns |
-| Model enable to 4.75 V | 2.13 | 4.29 | 1.46 | us |
-| Transistor enable to 4.75 V | 2.05 | 4.12 | 1.52 | us |
-| Model mean rail | 4.977 | 4.966 | 4.991 | V |
-| Transistor mean rail | 4.964 | 4.953 | 4.977 | V |
-| Model ripple | 68.0 | 48.1 | 95.0 | mV |
-| Transistor ripple | 131.7 | 73.7 | 154.6 | mV |
+| Driver rise into 20 pF | 72.9 | 65.7 | 80.9 | ns |
+| Model enable to 4.75 V | 2.12 | 4.26 | 1.45 | us |
+| Transistor enable to 4.75 V | 2.04 | 4.08 | 1.52 | us |
+| Model mean rail | 4.975 | 4.964 | 4.990 | V |
+| Transistor mean rail | 4.956 | 4.935 | 4.965 | V |
+| Model ripple | 67.9 | 46.0 | 94.8 | mV |
+| Transistor ripple | 125.3 | 56.9 | 139.2 | mV |
+| Model mean rail from 4.5 V, `model` bench | 4.977 | 4.967 | 4.994 | V |
 
 The line through the two points is not the pump's small-signal output resistance. It is fitted to the range where the start-up spends its time, so the model's current is right within a few percent between 3 and 5 V. Below about 2.5 V at tt (3.3 V at ff_hot) the pump gives more current than the line, and the model starts a little slower there and catches up by about 2 us.
 
-On transistors the rail's low points after start-up climb from about 4.88 V at the first trip to 4.945 V over three to four skip periods at tt, while the model holds its trip from the first period. The divider's tap takes 101 to 102% of a fast rail step at code 00 (the `div` bench), and after the rail's rise of about 4 V during start-up the tap reads the rail high: in the `startup` run at tt of the same CI run, the tap is 1.7% over its resting share of the rail at 2.2 us, 1.3% at 2.5 us, 0.4% at 3.5 us and under 0.1% from 5 us, a decay with a time constant of about 0.9 us, so the first trips come early. The transistors' mean rail over the bench's window is therefore 12 to 14 mV under the model's, and their ripple over the same window holds the climb; in steady regulation (`regulate`, which starts with the ladder at its resting shares) the ripple is 57 to 97 mV.
+On transistors the rail's low points after start-up climb from about 4.88 V at the first trip to 4.945 V over three to four skip periods at tt, while the model holds its trip from the first period. The divider's tap takes 101 to 102% of a fast rail step at code 00 (the `div` bench), and after the rail's rise of about 4 V during start-up the tap reads the rail high: in the `startup` run at tt of the CI run of commit a13a80b, the tap is 1.7% over its resting share of the rail at 2.2 us, 1.3% at 2.5 us, 0.4% at 3.5 us and under 0.1% from 5 us, a decay with a time constant of about 0.9 us, so the first trips come early. The transistors' mean rail over the bench's window, two to four skip periods from the first trip to 6.5 us, is therefore 19 to 30 mV under the model's, and their ripple over the same window holds the climb; in steady regulation (`regulate`, which starts with the ladder at its resting shares) the ripple is 56 to 97 mV. Before the start-up ran 8 us, its longer window gave 12 to 14 mV.
 
-Records too long for a transistor run use the model. `make record` runs the blocks at tt and then the model for 1 ms from the passive rail, with each of the five outputs toggling at 10 kHz, output K first switching on at 20 + 20 K us, and the level code stepping from 00 to 11 at 305 us, back to 00 at 505 us, to 01 at 655 us and to 10 at 805 us. In the record made for the plots below (`make record` on commit e016343, into `build/plots/record`), the mean rail over each code's windows, from 10 us after its step, was 4.974 V at code 00, 4.484 V at 01, 3.993 V at 10 and 3.503 V at 11. The step from 00 to 11 came within 5% of 3.5 V in 2.0 us and the step back in 0.96 us. Over the 43 switch-on events of the five outputs that met no code step, the deepest dip was 173 mV, and the rail was back within 3% of its prior mean 0.09 us after each one.
+Records too long for a transistor run use the model. `make record` runs the blocks at tt and then the model for 1 ms from an empty rail, with each of the five outputs toggling at 10 kHz, output K first switching on at 20 + 20 K us, and the level code stepping from 00 to 11 at 305 us, back to 00 at 505 us, to 01 at 655 us and to 10 at 805 us. In the record made for the plots below (`make record` on commit 7c6e555, into `build/plots/record`), the mean rail over each code's windows, from 10 us after its step, was 4.974 V at code 00, 4.484 V at 01, 3.994 V at 10 and 3.503 V at 11. The step from 00 to 11 came within 5% of 3.5 V in 2.04 us and the step back in 1.04 us. Over the 43 switch-on events of the five outputs that met no code step, the deepest dip was 160 mV, and the rail was back within 3% of its prior mean 0.09 us after each one.
 
 ## Plots
 
-`make plots` makes every plot below with `doc/plots.py`, from runs of `signoff sim` into `build/plots/` that it names in each title.
+`make plots` makes every plot below with `doc/plots.py`, from runs of `signoff sim` into `build/plots/` that it names in each title. The plots below were made on commit 7c6e555.
 
 ![Start-up at tt](plot_startup.png)
 
-Start-up at tt from all nodes at zero, with the pump clock and `pgood` beneath (`signoff sim signoff/budboost.toml startup --corner tt`).
+Start-up at tt from all nodes at zero with output 0 commanded on, its load and the model's rail from the same start, with the pump clock and `pgood` beneath (`signoff sim signoff/budboost.toml startup --corner tt`).
 
 ![Regulation at ff_hot](plot_ripple.png)
 
@@ -198,11 +204,11 @@ Switch-on at tt with the 3% band around the prior mean, and the load's rise (`si
 
 ![Five outputs at tt](plot_outputs.png)
 
-The five outputs at tt: outputs 1 to 4 switch on, then output 0 alone, then all five switch off and on at once, with the 3% band around the prior mean of the last event, and the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml outputs --corner tt`).
+The five outputs at tt: outputs 1 to 4 on from the start, then output 0 alone, then all five switch off and on at once, with the 3% band around the prior mean of the last event, and the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml outputs --corner tt`).
 
-![Rail levels and code steps at tt](plot_modes.png)
+![Code steps at tt](plot_modes.png)
 
-The rail at every code with all five outputs on, each level with its 5% band: code 00, a step down to 11 and back up to 00, then 01 and 10, with the code, the sink's `discharge`, the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml modes --corner tt`).
+The rail with all five outputs on at code 00, a step down to 11 and back up to 00, each level with its 5% band, with the code, the sink's `discharge`, the comparator and the pump clock beneath (`signoff sim signoff/budboost.toml modes --corner tt`).
 
 ![Model record at 10 kHz](plot_record.png)
 
@@ -217,7 +223,7 @@ The drawn pump core, 253 by 297 um, from `layout/bb_pump.py` (`make doc/bb_pump_
 These stand in `signoff/pending`. None of them is a row of the specification or of `signoff/budboost.toml`.
 
 - bb_cmp, bb_div, bb_drv and bb_dis are not drawn. They are simulated from their schematics with estimated wire loads.
-- One `modes` run takes 28 to 31 minutes and one `outputs` run about 19 minutes on one core, against the 10 minutes that the review of the plan for the modes asks for (R22). The controller with the level code holds about half of the transistors of a whole-circuit run.
+- The sign-off takes 74 minutes and 362 core-minutes on 8 cores (the run of `.ci/run` on commit ec996aa), against the 30 minutes and 240 core-minutes that it should take, and its `startup`, `modes` and `outputs` runs take 14 to 23 minutes each against 12. A looser simulator tolerance flipped controller flops and read the junction peaks low (`doc/design_notes.rst`).
 
 ## Using budboost
 
@@ -225,7 +231,7 @@ Instantiate the `budboost` subcircuit from `spice/budboost.spice`, with the leaf
 
 | Command | What it does |
 |---|---|
-| `make tt` | Runs the whole circuit at tt from zero to a settled rail |
+| `make tt` | Runs the whole circuit at tt from zero into regulation with output 0 on, and the model from the same start |
 | `make test` | Runs the tests of the measurement and model scripts and the controller's reset test |
 | `make logic` | Runs the logic bench around the model, and the reset test |
 | `make flow` | Takes the controller through the stock OpenROAD flow and prints its violations and slacks |
