@@ -46,8 +46,7 @@ The figures below come from the spec check of the run of `.ci/run` on a clean cl
 | Rail trip, one sigma of 30 mismatch samples | offset | 10.6 (ff_hot) | 11.0 | 11.5 (ss_cold) | at most 83.3 | mV |
 | Recovery after switch-on, to 3% | switchon | 0 | 0 | 0 | at most 5 | us |
 | Load rise, 10 to 90% | switchon | 66.9 (ss_cold) | 74.1 | 79.3 (ff_hot) | at most 200 | ns |
-| Regulation power, output 0 on | regulate | | 0.408 | | at most 1.1 | mW |
-| Energy of one on-off cycle | switchon | | 0.60 | | | nJ |
+| Regulation power, output 0 on, pump settling included | regulate | | 0.408 | | at most 1.1 | mW |
 | Largest gate-to-terminal voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
 | Largest drain-to-source voltage | startup, regulate, switchon | | | 5.11 (ff_hot, switchon) | at most 10.5 | V |
 | Model mean rail less the transistors' | startup | 18.6 (tt) | 18.6 | 29.5 (ss_cold) | at most 60 | mV |
@@ -56,6 +55,8 @@ The figures below come from the spec check of the run of `.ci/run` on a clean cl
 | Setup and hold slack, slow corner, 5% derate | flow | | 3.87, 0.67 | | at least 0 | ns |
 | Setup and hold slack, fast corner, 5% derate | flow | | 5.24, 0.20 | | at least 0 | ns |
 | Pump output with 25 uA of load, clocked without a break (drawn core, extracted) | pump | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
+
+The `switchon` bench's energy of one on-off cycle is not valid, because the regulation power that it subtracts includes the pump's settling after the start. One on-off cycle of all five outputs takes 6.1 nJ in the `outputs` bench.
 
 These rows are the project's own, beyond the specification.
 
@@ -93,7 +94,7 @@ These rows are the project's own, beyond the specification.
 | Load below vss and highest load before the pull-up conducts, rail ramped from 0 V with the command on | drv | | 13.7, -7.5 | 14.1, -6.4 (ff_hot) | at most 100, 100 | mV |
 | Largest forward bias of a drain or source junction | every whole-circuit bench | 0.17 (ff_hot) | 0.20 | 0.20 (tt) | at most 0.3 | V |
 
-The two rows with VDD at 1.62 V are a crossing where the ring runs fastest. The junction row leaves out the transfer devices, whose body is their own gate, and the controller's kit cells, whose worst is printed apart as `junction_forward_cells`. From the same run, the goals give a highest mean rail plus three sigma of 5.025 V, a lowest mean rail less three sigma of 4.931 V, and a total power at tt (regulation plus 10 kHz of on-off cycles) of 0.414 mW. Every stretch row is met: ripple at most 97.2 mV against 100 mV, and the mean rail within 4.965 to 4.991 V against 5.0 V plus or minus 2.5%. The drawn core is 253 by 297 um (75,111 um2). Every whole-circuit run is void if any of the controller's 16 flops differs from a replay of `rtl/bb_ctrl.sv` from the run's own `en`, `below`, `sel0` and `sel1` at every clock edge (`tools/replay.py`). `doc/datasheet.md` gives each code's figures at each corner, the model's parameters and the plots.
+The two rows with VDD at 1.62 V are a crossing where the ring runs fastest. The junction row leaves out the transfer devices, whose body is their own gate, and the controller's kit cells, whose worst is printed apart as `junction_forward_cells`. From the same run, the goals give a highest mean rail plus three sigma of 5.025 V and a lowest mean rail less three sigma of 4.931 V, and the regulation power at tt, pump settling included, is 0.408 mW against the limit of 1.1 mW. Every stretch row is met: ripple at most 97.2 mV against 100 mV, and the mean rail within 4.965 to 4.991 V against 5.0 V plus or minus 2.5%. The drawn core is 253 by 297 um (75,111 um2). Every whole-circuit run is void if any of the controller's 16 flops differs from a replay of `rtl/bb_ctrl.sv` from the run's own `en`, `below`, `sel0` and `sel1` at every clock edge (`tools/replay.py`). `doc/datasheet.md` gives each code's figures at each corner, the model's parameters and the plots.
 
 The same run took 74.1 minutes and 361.8 core-minutes (user and system time of every process) on 8 cores, with at most 8 ngspice runs at once: the pump core's configuration on one core beside the whole circuit's on seven. Its spec check took 3225 s and its fault check 1196 s. The longest runs were `startup` at ss_cold (1384 s, with its block decks and the model), `modes` at ss_cold, tt and ff_hot (1305, 1242 and 1163 s), `startup` at tt (1145 s) and at the fast-ring crossing (992 s), and `outputs` at ss_cold (978 s). That is over the 30 minutes, 240 core-minutes and 12 minutes a run that the sign-off should take, and `signoff/pending` holds the row with these figures and what was tried (`doc/design_notes.rst`, sign-off time). The run of `.ci/run` on commit 44ec91c, before this work, took 69.3 minutes and 329.5 core-minutes with up to 17 runs on the 8 cores. No row, corner, sample or fault was cut.
 

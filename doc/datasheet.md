@@ -63,8 +63,7 @@ The figures below come from the spec check of the run of `.ci/run` on a clean cl
 | Rail trip, one sigma of 30 mismatch samples | offset | schematic | 10.6 (ff_hot) | 11.0 | 11.5 (ss_cold) | at most 83.3 | mV |
 | Recovery after switch-on, to 3% | switchon | extracted | 0 | 0 | 0 | at most 5 | us |
 | Load rise, 10 to 90% | switchon | extracted | 66.9 (ss_cold) | 74.1 | 79.3 (ff_hot) | at most 200 | ns |
-| Regulation power, output 0 on | regulate | extracted | | 0.408 | | at most 1.1 | mW |
-| Energy of one on-off cycle | switchon | extracted | | 0.60 | | | nJ |
+| Regulation power, output 0 on, pump settling included | regulate | extracted | | 0.408 | | at most 1.1 | mW |
 | Largest gate-to-terminal voltage | startup, regulate, switchon | extracted | | | 5.11 (ff_hot, switchon) | at most 5.5 | V |
 | Largest drain-to-source voltage | startup, regulate, switchon | extracted | | | 5.11 (ff_hot, switchon) | at most 10.5 | V |
 | Model mean rail less the transistors' | startup | model and extracted | 18.6 (tt) | 18.6 | 29.5 (ss_cold) | at most 60 | mV |
@@ -77,7 +76,9 @@ The figures below come from the spec check of the run of `.ci/run` on a clean cl
 | Load below vss while the rail ramps from 0 V with the command on | drv | schematic | 12.6 (ss_cold) | 13.7 | 14.1 (ff_hot) | at most 100 | mV |
 | Pump output with 25 uA of load, clocked without a break | pump | extracted | 7.85 (ss_cold) | 9.25 | 10.78 (ff_hot) | at least 5.25 | V |
 
-A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.025 V, a lowest mean rail less three sigma of 4.931 V, and a total power at tt of 0.414 mW (regulation with output 0 on, plus one on-off cycle's energy at 10 kHz). The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells. The model's mean rail is 19 to 30 mV over the transistors' because the transistors' first trips after start-up come early (see the model below).
+The `switchon` bench's energy of one on-off cycle is not valid, because the regulation power that it subtracts includes the pump's settling after the start. One on-off cycle of all five outputs takes 6.1 nJ in the `outputs` bench.
+
+A recovery of 0 us means that the rail never left the 3% band around its prior mean. The same run gives a highest mean rail plus three sigma of 5.025 V and a lowest mean rail less three sigma of 4.931 V, and the regulation power at tt, pump settling included, is 0.408 mW against the limit of 1.1 mW. The mismatch figures come from the divider and comparator alone on their schematics. The pump output row is the drawn core's own sign-off in `signoff/bb_pump.toml`. The junction row covers every MOS whose body is vss, vdd, vddh or the rail, judged once both supplies are within 5% of their final values, except the transfer devices, whose body is their own gate, and the controller's kit cells. The model's mean rail is 19 to 30 mV over the transistors' because the transistors' first trips after start-up come early (see the model below).
 
 ### Five outputs
 
