@@ -204,7 +204,7 @@ The five-output circuit was reviewed from a clean-clone CI run and four runs out
      - The ``startup`` bench takes the model's starting level from its own transistor run (the rail at the first pump edge), and the ``model`` bench starts the model from a fixed rail of 4.5 V with no whole-circuit run. Both run one ngspice process at a time.
      - ``startup`` and ``model`` at every corner; ``model_rail_mean`` (4.75 to 5.25 V), which the planted comparator slip fails; ``tests/test_model.py``.
    * - R37
-     - ``switchon``'s cycle energy, 0.60 nJ, is under the 1.17 nJ that 100 pC through the pump takes: its subtracted regulation power includes the pump's settling.
+     - ``switchon``'s cycle energy in CI of ec996aa, 0.60 nJ, is under the 1.17 nJ that 100 pC through the pump takes: its subtracted power includes the pump's settling.
      - minor
-     - Energy withdrawn; power row says settling included.
+     - Energy withdrawn; power named with settling.
      - ``outputs``, 6.1 nJ for five.
